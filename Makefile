@@ -1,0 +1,43 @@
+CONFIG := signoff/makvic.toml
+CORNER ?= tt
+BENCH ?= channel
+PYTHON ?= python3
+
+.PHONY: setup channel sim sizing test pytest signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# MAIN JOB
+channel: setup
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# ONE BENCH AT ONE CORNER
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# SIZING TABLES
+sizing:
+	$(PYTHON) bench/sizing/gmid.py
+	$(PYTHON) bench/sizing/comp_delay.py
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+test: setup pytest signoff
+
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m makvic.plots tt ss_cold ff_hot
+
+clean:
+	rm -rf build

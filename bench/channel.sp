@@ -1,0 +1,15 @@
+MAKVIC channel at 0.5 V differential, mid-code
+.include circuit/vic.spice
+.include circuit/channel.spice
+.include bench/fixture.spice
+.param vd=0.5 vcm=0.6 code=16 cal=0 ten=10n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(fout)
+tran 1n 4.5u
+wrdata fout_0.5.dat v(fout)
+.endc
+.end

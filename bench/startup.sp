@@ -1,0 +1,20 @@
+MAKVIC channel start-up from enable at 0.05 and 0.5 V differential
+.include circuit/vic.spice
+.include circuit/channel.spice
+.include bench/fixture.spice
+.param vd=0.05 vcm=0.6 code=16 cal=0 ten=100n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(fout) v(en)
+foreach input 0.05 0.5
+  alterparam vd = $input
+  reset
+  let stop = 2.1e-6 + 5/(1e7*$input)
+  tran 1n $&stop
+  wrdata fout_{$input}.dat v(fout) v(en)
+end
+.endc
+.end

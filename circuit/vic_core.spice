@@ -1,0 +1,62 @@
+.subckt vic_core en gp gn ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss
+
+* UPPER SIDE
+xt1 nt1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 $ 0.375 uA/um at 18 uA, gm/ID 17, copied by T3
+xt1c va vcp nt1 vdd sg13_lv_pmos w=48u l=0.5u ng=8 $ weak inversion, V_SD 0.14 V at 18 uA ss_cold
+xrs va vb vss rppd w=1u l=96u b=0 $ R_S 25 kOhm, I_d = V_d / (2 R_S)
+
+* LOWER SIDE
+xt2c vb vcn nt2 vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 1.1 uA/um at 18 uA, copied by T4C
+xt2 nt2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4 $ gm/ID 17 at 18 uA, copied by T4
+
+* UPPER ATTENUATOR
+* x1 = 2 va - v12, so x1 follows vinp and va = (vinp + v12) / 2
+xta1 x1 ga1 vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 0.1 uA/um at 4.25 uA, weak inversion keeps gm at 30 mV of V_SD
+xr2 x1 m1 vss rppd w=0.5u l=192u b=0 $ R2 100 kOhm
+xr1 m1 v12 vss rppd w=0.5u l=192u b=0 $ R1, matched to R2
+* a constant 2 uA beside the divider current keeps the gm of T_A1 within 2:1 over the input range
+xka1 x1 vcn ka1 vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
+xrka1 ka1 vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
+xkb1 x1 vcn kb1 vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
+xrkb1 kb1 vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
+
+* LOWER ATTENUATOR
+xta2 x2 ga2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 0.27 uA/um at 4.25 uA, weak inversion at 0.15 V of V_DS
+xr4 x2 m2 vss rppd w=0.5u l=192u b=0 $ R4 100 kOhm
+xr3 m2 v12 vss rppd w=0.5u l=192u b=0 $ R3, matched to R4
+* a constant 2 uA beside the divider current keeps the gm of T_A2 within 2:1 over the input range
+xka2 x2 vcp ka2 vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ copy of the vcp replica in bias, 1 uA
+xrka2 vdd ka2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
+xkb2 x2 vcp kb2 vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ copy of the vcp replica in bias, 1 uA
+xrkb2 vdd kb2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
+
+* COMPENSATION
+* Miller RC from each gate to the node that its transistor drives, so the loop speed is 2 gm/C_M
+* whatever the gm of T1 or T2, and the attenuator loops run about five times faster
+xrz1 gp z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z below 1
+xcm1 z1 va cap_cmim w=23u l=23u $ 0.8 pF, main loop at 1.5 MHz with the 5 uS OTA
+xrz2 gn z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
+xcm2 z2 vb cap_cmim w=23u l=23u $ lower main loop
+xrza1 ga1 za1 vss rppd w=1u l=160u b=0 $ nulling resistor of the upper attenuator loop
+xcma1 za1 x1 cap_cmim w=7.5u l=7.5u $ 85 fF, attenuator loop near 7 MHz, five times the main loop
+xrza2 ga2 za2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower attenuator loop
+xcma2 za2 x2 cap_cmim w=7.5u l=7.5u $ lower attenuator loop
+
+* WINDOW COPIES
+xwl iwl gp vdd vdd sg13_lv_pmos w=0.56u l=1u ng=1 $ 1:86 copy of T1 into the VL tap
+xwh iwh gn vss vss sg13_lv_nmos w=0.19u l=1u ng=1 $ 1:86 copy of T2 from the VH tap
+
+* ENABLE
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only
+xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xgpoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ T1, T3 and the copy off with en low
+xga1off ga1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ T_A1 off with en low
+xgnoff gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ T2, T4 and the copy off with en low
+xga2off ga2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ T_A2 off with en low
+
+* WIRE LOAD
+xwgp gp vss cparasitic c=30f
+xwgn gn vss cparasitic c=30f
+xwiwl iwl vss cparasitic c=20f
+xwiwh iwh vss cparasitic c=20f
+.ends vic_core

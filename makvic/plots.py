@@ -1,0 +1,51 @@
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+import numpy
+
+from makvic import post
+from makvic.measure import MeasureError, line_fit
+
+RUNS = "build/signoff/makvic/spec"
+
+
+def transfer(corner, output):
+    folder = os.path.join(RUNS, "linearity", corner)
+    os.environ.setdefault("SIGNOFF_VDD", {"tt": "1.2", "ss_cold": "1.08", "ff_hot": "1.32"}[corner])
+    result = post.frequencies(folder, "linearity")
+    inputs = numpy.array(sorted(result))
+    values = numpy.array([result[value][0] for value in inputs]) / 1e6
+    slope, intercept = line_fit(inputs, values)
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(4.5, 4.5), sharex=True, height_ratios=[2, 1])
+    top.plot(inputs, values, "o", label=f"schematic, {corner}")
+    top.plot(inputs, slope * inputs + intercept, "-", linewidth=0.8, label=f"fit {slope:.3f} MHz/V")
+    top.set_ylabel("f (MHz)")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.plot(inputs, 100 * (values - slope * inputs - intercept) / (slope * inputs.max() + intercept), "o-")
+    bottom.set_ylabel("error (% FS)")
+    bottom.set_xlabel("V_d (V), mid-code")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"bench linearity, signoff run, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(arguments):
+    os.makedirs("doc/plots", exist_ok=True)
+    corners = arguments or ["tt"]
+    try:
+        for corner in corners:
+            transfer(corner, f"doc/plots/transfer_{corner}.png")
+    except MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,218 @@
+import glob
+import os
+import re
+import sys
+
+import numpy
+
+from makvic.measure import MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct, read_table
+
+# The start-up row promises a valid output 2 us after enable, so periods are counted from there.
+SETTLE = 2.0e-6
+FULL_SCALE = 0.9
+VALID_TOLERANCE = 0.02
+
+# BENCH INPUTS
+CASES = {
+    "channel": [0.5],
+    "midcode": [0.1, 0.9],
+    "linearity": [0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9],
+    "vcm": [0.45, 0.6, 0.75],
+    "startup": [0.05, 0.5],
+    "power": [0.9],
+}
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_VDD is not set") from None
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: '{os.environ['SIGNOFF_VDD']}'") from None
+
+
+def case_files(folder, stem, expected):
+    """The files STEM_VALUE.dat of a run, which must be exactly the expected cases."""
+    found = {}
+    for path in glob.glob(os.path.join(folder, f"{stem}_*.dat")):
+        match = re.fullmatch(rf"{stem}_([0-9.]+)\.dat", os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: not a case file")
+        found[round(float(match.group(1)), 6)] = path
+    wanted = [round(value, 6) for value in expected]
+    missing = [value for value in wanted if value not in found]
+    if missing:
+        raise MeasureError(f"no {stem} file for {', '.join(str(value) for value in missing)} in {folder}")
+    extra = [value for value in found if value not in wanted]
+    if extra:
+        raise MeasureError(f"unexpected {stem} file for {', '.join(str(value) for value in extra)}")
+    return {value: found[value] for value in wanted}
+
+
+def case_frequency(path, threshold):
+    table = read_table(path)
+    if "v(fout)" not in table:
+        raise MeasureError(f"{path}: no v(fout) column")
+    time, fout = table["time"], table["v(fout)"]
+    return frequency(time, fout, threshold, start=SETTLE), duty(time, fout, threshold, start=SETTLE)
+
+
+def frequencies(folder, bench):
+    threshold = supply() / 2
+    result = {}
+    for value, path in case_files(folder, "fout", CASES[bench]).items():
+        result[value] = case_frequency(path, threshold)
+    return result
+
+
+def label(value):
+    return f"{value:g}".replace(".", "p")
+
+
+# BENCHES
+
+def channel(folder):
+    (f, d), = frequencies(folder, "channel").values()
+    return {"f_mhz": f / 1e6, "duty_pct": 100 * d}
+
+
+def midcode(folder):
+    result = frequencies(folder, "midcode")
+    low, high = result[0.1][0], result[0.9][0]
+    slope = (high - low) / (0.9 - 0.1)
+    return {
+        "sensitivity_mhz_per_v": slope / 1e6,
+        "offset_khz": (low - slope * 0.1) / 1e3,
+        "f_0p1_mhz": low / 1e6,
+        "f_0p9_mhz": high / 1e6,
+    }
+
+
+def linearity(folder):
+    result = frequencies(folder, "linearity")
+    inputs = sorted(result)
+    values = [result[value][0] for value in inputs]
+    slope, intercept = line_fit(inputs, values)
+    figures = {
+        "error_pct_fs": linearity_error_pct(inputs, values),
+        "slope_mhz_per_v": slope / 1e6,
+        "intercept_khz": intercept / 1e3,
+        "duty_min_pct": 100 * min(result[value][1] for value in inputs),
+        "duty_max_pct": 100 * max(result[value][1] for value in inputs),
+    }
+    for value in inputs:
+        figures[f"f_{label(value)}_mhz"] = result[value][0] / 1e6
+    figures.update(ramp_minimum(os.path.join(folder, f"ramp_{FULL_SCALE:g}.dat")))
+    return figures
+
+
+def ramp_minimum(path):
+    """Drain voltages of T4C (the ramp) and T4 at the lowest point of the settled ramp."""
+    table = read_table(path)
+    for name in ("ramp", "drain4"):
+        if name not in table:
+            raise MeasureError(f"{path}: no {name} column")
+    settled = table["time"] >= SETTLE
+    if not numpy.any(settled):
+        raise MeasureError(f"{path}: nothing after {SETTLE} s")
+    ramp = table["ramp"][settled]
+    lowest = numpy.argmin(ramp)
+    return {"t4c_drain_min_v": ramp[lowest], "t4_drain_min_v": table["drain4"][settled][lowest]}
+
+
+def vcm(folder):
+    result = frequencies(folder, "vcm")
+    centre = result[0.6][0]
+    values = [result[value][0] for value in result]
+    figures = {"change_pct": 100 * (max(values) - min(values)) / centre}
+    for value in result:
+        figures[f"f_vcm_{label(value)}_mhz"] = result[value][0] / 1e6
+    return figures
+
+
+def first_valid_edge(time, fout, enable, threshold):
+    """Time from enable to the first edge from which every half-period lies within tolerance of the settled ones."""
+    start = crossings(time, enable, threshold, "rise")
+    if len(start) == 0:
+        raise MeasureError("enable never rises")
+    rises = crossings(time, fout, threshold, "rise")
+    falls = crossings(time, fout, threshold, "fall")
+    edges = numpy.sort(numpy.concatenate([rises, falls]))
+    edges = edges[edges > start[0]]
+    rising = numpy.isin(edges, rises)
+    if len(edges) < 8:
+        raise MeasureError(f"{len(edges)} edges after enable, 8 needed to judge start-up")
+    halves = numpy.diff(edges)
+    settled_high = numpy.mean(halves[-4:][rising[-5:-1]])
+    settled_low = numpy.mean(halves[-4:][~rising[-5:-1]])
+    target = numpy.where(rising[:-1], settled_high, settled_low)
+    good = numpy.abs(halves / target - 1) <= VALID_TOLERANCE
+    for index in range(len(halves)):
+        if numpy.all(good[index:]):
+            return edges[index] - start[0]
+    raise MeasureError("no half-period is settled")
+
+
+def startup(folder):
+    threshold = supply() / 2
+    figures = {}
+    for value, path in case_files(folder, "fout", CASES["startup"]).items():
+        table = read_table(path)
+        for name in ("v(fout)", "v(en)"):
+            if name not in table:
+                raise MeasureError(f"{path}: no {name} column")
+        figures[f"t_valid_{label(value)}_us"] = 1e6 * first_valid_edge(table["time"], table["v(fout)"], table["v(en)"], threshold)
+    figures["t_valid_us"] = max(figures.values())
+    return figures
+
+
+def power(folder):
+    threshold = supply() / 2
+    path = os.path.join(folder, "power.dat")
+    table = read_table(path)
+    time = table["time"]
+    rises = crossings(time, table["v(fout)"], threshold, "rise")
+    rises = rises[rises >= SETTLE][2:]
+    if len(rises) < 6:
+        raise MeasureError(f"{path}: {max(len(rises) - 1, 0)} whole periods, 5 needed")
+    window = (time >= rises[0]) & (time <= rises[-1])
+    sources = [name[3:-1] for name in table if name.startswith("i(v") and name.endswith(")")]
+    if "vdd" not in sources:
+        raise MeasureError(f"{path}: no supply current i(vvdd)")
+    total = numpy.zeros(numpy.count_nonzero(window))
+    for node in sources:
+        if f"v({node})" not in table:
+            raise MeasureError(f"{path}: current of v{node} without the voltage v({node})")
+        total -= table[f"v({node})"][window] * table[f"i(v{node})"][window]
+    average = numpy.trapezoid(total, time[window]) / (time[window][-1] - time[window][0])
+    return {"p_mw": 1e3 * average, "supply_ua": -1e6 * numpy.trapezoid(table["i(vvdd)"][window], time[window]) / (time[window][-1] - time[window][0])}
+
+
+BENCHES = {
+    "channel": channel,
+    "midcode": midcode,
+    "linearity": linearity,
+    "vcm": vcm,
+    "startup": startup,
+    "power": power,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m makvic.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

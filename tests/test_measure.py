@@ -1,0 +1,152 @@
+import numpy
+import pytest
+
+from makvic.measure import (MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct,
+                            read_table, worst)
+
+CASES = "tests/cases"
+
+
+def square(f, high_share=0.5, periods=12, edge=1e-9, points=40, delay=0.0):
+    """Trapezoid wave from 0 to 1.2 V, rising first at delay + edge/2."""
+    period = 1 / f
+    times, values = [0.0], [0.0]
+    for k in range(periods):
+        start = delay + k * period
+        for t, v in ((start, 0.0), (start + edge, 1.2), (start + high_share * period, 1.2),
+                     (start + high_share * period + edge, 0.0)):
+            if t > times[-1]:
+                times.append(t)
+                values.append(v)
+    times.append(delay + periods * period)
+    values.append(0.0)
+    time = numpy.linspace(0, times[-1], points * periods * 10)
+    return time, numpy.interp(time, times, values)
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_frequency_of_known_square():
+    time, value = square(5e6)
+    assert frequency(time, value, 0.6) == pytest.approx(5e6, rel=1e-3)
+
+
+def test_frequency_counts_periods_not_edges():
+    time, value = square(2e6, high_share=0.3)
+    f = frequency(time, value, 0.6)
+    assert f == pytest.approx(2e6, rel=1e-3)
+    assert abs(f - 4e6) > 1e6
+
+
+def test_rising_and_falling_crossings_differ():
+    time, value = square(1e6, high_share=0.25, delay=100e-9, edge=10e-9)
+    rises = crossings(time, value, 0.6, "rise")
+    falls = crossings(time, value, 0.6, "fall")
+    assert rises[0] == pytest.approx(105e-9, abs=1e-10)
+    assert falls[0] == pytest.approx(355e-9, abs=1e-10)
+
+
+def test_duty_is_share_of_high_time():
+    time, value = square(1e6, high_share=0.3)
+    assert duty(time, value, 0.6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_first_periods_are_dropped():
+    slow_time, slow = square(1e6, periods=2)
+    fast_time, fast = square(4e6, periods=16, delay=slow_time[-1])
+    time = numpy.concatenate([slow_time, fast_time[fast_time > slow_time[-1]]])
+    value = numpy.concatenate([slow, fast[fast_time > slow_time[-1]]])
+    assert frequency(time, value, 0.6, skip=2) == pytest.approx(4e6, rel=1e-3)
+    assert frequency(time, value, 0.6, skip=0) < 3.5e6
+
+
+def test_start_time_drops_early_edges():
+    time, value = square(1e6, periods=10)
+    assert frequency(time, value, 0.6, start=5.5e-6, skip=0) == pytest.approx(1e6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        frequency(time, value, 0.6, start=8.5e-6, skip=0)
+
+
+def test_flat_signal_has_no_frequency():
+    time = numpy.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        frequency(time, numpy.zeros(100), 0.6)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        crossings(numpy.arange(3.0), numpy.arange(3.0), 1.0, "both")
+
+
+# LINEARITY
+
+def test_line_fit_slope_and_sign():
+    x = [0.1, 0.4, 0.9]
+    assert line_fit(x, [2 * v + 1 for v in x]) == pytest.approx((2, 1))
+    assert line_fit(x, [-3 * v + 5 for v in x]) == pytest.approx((-3, 5))
+
+
+def test_linearity_of_straight_line_is_zero():
+    x = numpy.linspace(0.05, 0.9, 8)
+    assert linearity_error_pct(x, 10e6 * x + 3e3) == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_of_known_bow():
+    x = numpy.array([0.0, 0.5, 1.0])
+    y = numpy.array([0.0, 6.0, 10.0])
+    # Fit is y = 10 x + 1/3, residuals -1/3, 2/3, -1/3, full scale 31/3.
+    assert linearity_error_pct(x, y) == pytest.approx(100 * (2 / 3) / (31 / 3), rel=1e-9)
+
+
+def test_linearity_needs_three_points():
+    with pytest.raises(MeasureError):
+        linearity_error_pct([0.1, 0.9], [1.0, 9.0])
+
+
+# WORST CASE
+
+def test_worst_of_upper_bound_in_both_orders():
+    assert worst({"tt": 0.4, "ss_cold": 0.7}, maximum=1.0) == ("ss_cold", 0.7)
+    assert worst({"ss_cold": 0.7, "tt": 0.4}, maximum=1.0) == ("ss_cold", 0.7)
+
+
+def test_worst_of_lower_bound_in_both_orders():
+    assert worst({"tt": 60.0, "ff_hot": 48.0}, minimum=45) == ("ff_hot", 48.0)
+    assert worst({"ff_hot": 48.0, "tt": 60.0}, minimum=45) == ("ff_hot", 48.0)
+
+
+def test_worst_of_window_takes_least_margin():
+    values = {"tt": 9.8, "ss_cold": 8.0, "ff_hot": 12.2}
+    assert worst(values, minimum=7.5, maximum=12.5) == ("ff_hot", 12.2)
+    assert worst(dict(reversed(list(values.items()))), minimum=7.5, maximum=12.5) == ("ff_hot", 12.2)
+
+
+def test_worst_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        worst({}, maximum=1)
+    with pytest.raises(MeasureError):
+        worst({"tt": float("nan")}, maximum=1)
+    with pytest.raises(MeasureError):
+        worst({"tt": 1.0})
+
+
+# READING
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(f"{CASES}/no_such_file.dat")
+
+
+def test_empty_file_fails():
+    with pytest.raises(MeasureError, match="no waveform"):
+        read_table(f"{CASES}/fout_empty.dat")
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(f"{CASES}/fout_garbled.dat")
+
+
+def test_short_line_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        read_table(f"{CASES}/fout_short_line.dat")
