@@ -1,7 +1,7 @@
 .subckt trim_array ramp trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * FIXED PART
-* unit 8.86 um square, 1.5 fF/um2 plus fringe, 119 fF; 42 units on the ramp at code 16
+* unit 8.86 um square, 1.5 fF/um2 plus fringe, 119 fF
 xcf0 ramp vss cap_cmim w=8.86u l=8.86u
 xcf1 ramp vss cap_cmim w=8.86u l=8.86u
 xcf2 ramp vss cap_cmim w=8.86u l=8.86u
@@ -25,9 +25,7 @@ xcf19 ramp vss cap_cmim w=8.86u l=8.86u
 xcf20 ramp vss cap_cmim w=8.86u l=8.86u
 xcf21 ramp vss cap_cmim w=8.86u l=8.86u
 xcf22 ramp vss cap_cmim w=8.86u l=8.86u
-xcf23 ramp vss cap_cmim w=8.86u l=8.86u
-* fill that brings code 16 to 5.0 pF at tt with the integrator and two comparator gates
-xcfill ramp vss cap_cmim w=5.9u l=5.9u
+* 23 fixed units centre the mid-code sensitivity near 9.75 MHz/V at tt in the channel
 
 * TRIM BITS
 * bit 0, 1 unit

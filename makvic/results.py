@@ -1,0 +1,72 @@
+import csv
+import sys
+import tomllib
+
+from makvic.measure import MeasureError, worst
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def read_values(path):
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: row {record.get('row')} at {record.get('where')} has no number") from None
+                values.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except KeyError as error:
+        raise MeasureError(f"{path}: no column {error}") from None
+    return values
+
+
+def table(limits_path, values_path):
+    with open(limits_path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    values = read_values(values_path)
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
+        if "min" in row and "max" not in row:
+            limit = f"at least {row['min']:g}"
+        if "max" in row and "min" not in row:
+            limit = f"at most {row['max']:g}"
+        limit = f"{limit or 'reported'} {row.get('unit', '')}".strip()
+        measured = values.get(row["name"], {})
+        cells = [f"{measured[corner][0]:.4g}" if corner in measured else "" for corner in CORNERS]
+        if not measured:
+            lines.append(f"| {row['name']} | {limit} | {' | '.join(cells)} | | | not measured |")
+            continue
+        netlist = ", ".join(sorted({entry[1] for entry in measured.values()}))
+        plain = {where: entry[0] for where, entry in measured.items()}
+        if "min" in row or "max" in row:
+            where, value = worst(plain, row.get("min"), row.get("max"))
+            inside = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+            status = "met" if inside else "missed"
+        else:
+            where, value = max(plain.items(), key=lambda item: item[1])
+            status = "reported"
+        if row.get("stretch"):
+            status += ", stretch"
+        lines.append(f"| {row['name']} | {limit} | {' | '.join(cells)} | {value:.4g} at {where} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m makvic.results LIMITS.toml values.csv", file=sys.stderr)
+        return 2
+    try:
+        print(table(*arguments))
+    except MeasureError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

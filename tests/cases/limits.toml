@@ -1,0 +1,17 @@
+[[spec]]
+name = "power"
+figure = "power.p_mw"
+max = 0.5
+unit = "mW"
+
+[[spec]]
+name = "sensitivity"
+figure = "midcode.sensitivity_mhz_per_v"
+min = 7.5
+max = 12.5
+unit = "MHz/V"
+
+[[spec]]
+name = "offset"
+figure = "midcode.offset_khz"
+unit = "kHz"

@@ -32,7 +32,7 @@ The mux passes (vinp, vinn) or (vcalp, vcaln) to the vic. The vic forces half of
 | en | 1 runs the channel. 0 stops every current, pulls gp to vdd and gn to vss, ties the ramp to vpre, holds the latch in its charging state with both comparators unpowered, and holds fout low |
 | vcp, vcn | static cascode gate bias of T1C and T2C, about 0.55 V below vdd and 0.5 V above vss at typical |
 | vcps, vcns | the same levels on separate lines, as the low rails of the cascode-gate drivers |
-| ib_n1, ib_n2, ib_p1, ib_p2 | bias currents of OTA1, aux1, OTA2 and aux2, sunk by the bias block |
+| ib_n1, ib_n2, ib_p1, ib_p2 | bias currents of OTA1, aux1, OTA2 and aux2, sunk by the bias block (3, 1, 3 and 1 uA) |
 | ib_hi, ib_lo | 4 uA each, sunk by the bias block from a PMOS diode inside each comparator |
 | gp, gn | gates of the T1 and T2 mirrors, shared with T3 and T4 |
 | iwl | PMOS 1:N copy of T1, sources I_d/N into the VL tap |
@@ -52,4 +52,4 @@ The mux passes (vinp, vinn) or (vcalp, vcaln) to the vic. The vic forces half of
 
 ## Mirror devices
 
-T3 and T4 in the integrator are copies of T1 and T2 in the vic, with the same w, l and ng, so the two files must change together. The ramp and dump cascodes of each side are equal, so the charge that the drivers take from vcps and vcns in one direction returns in the other.
+T3 and T4 in the integrator are copies of T1 and T2 in the vic, with the same w, l and ng, so the two files must change together. Every half-period the drivers dump one gate charge into vcps and draw one from vcns, so both rails are source followers in the bias block.
