@@ -1,6 +1,7 @@
 CONFIG := signoff/makvic.toml
 CORNER ?= tt
 BENCH ?= channel
+RUNS ?= build/signoff/makvic/spec
 PYTHON ?= python3
 
 .PHONY: setup channel sim sizing test pytest signoff plots clean
@@ -37,7 +38,7 @@ test: setup pytest signoff
 
 plots:
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) -m makvic.plots tt ss_cold ff_hot
+	$(PYTHON) -m makvic.plots $(RUNS) $(CORNER)
 
 clean:
 	rm -rf build

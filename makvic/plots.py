@@ -10,11 +10,10 @@ import numpy
 from makvic import post
 from makvic.measure import MeasureError, line_fit
 
-RUNS = "build/signoff/makvic/spec"
 
 
-def transfer(corner, output):
-    folder = os.path.join(RUNS, "linearity", corner)
+def transfer(runs, corner, output):
+    folder = os.path.join(runs, "linearity", corner)
     os.environ.setdefault("SIGNOFF_VDD", {"tt": "1.2", "ss_cold": "1.08", "ff_hot": "1.32"}[corner])
     result = post.frequencies(folder, "linearity")
     inputs = numpy.array(sorted(result))
@@ -30,17 +29,19 @@ def transfer(corner, output):
     bottom.set_ylabel("error (% FS)")
     bottom.set_xlabel("V_d (V), mid-code")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"bench linearity, signoff run, {corner}", fontsize=9)
+    figure.suptitle(f"bench linearity, {corner}, {runs}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 def main(arguments):
+    if len(arguments) < 2:
+        print("usage: python3 -m makvic.plots RUNS CORNER...", file=sys.stderr)
+        return 2
     os.makedirs("doc/plots", exist_ok=True)
-    corners = arguments or ["tt"]
     try:
-        for corner in corners:
-            transfer(corner, f"doc/plots/transfer_{corner}.png")
+        for corner in arguments[1:]:
+            transfer(arguments[0], corner, f"doc/plots/transfer_{corner}.png")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -39,7 +39,41 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | 3.75 to 6.25 MHz | 4.948 |  |  | 4.948 at tt | schematic | met |
+| function | 3.75 to 6.25 MHz | 4.948 | 3.645 | 6.065 | 3.645 at ss_cold | schematic | missed |
+| sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
+| sensitivity_midcode | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
+| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
+| offset_before_trim | reported kHz |  |  |  | | | not measured |
+| trim_span | at least 25 % | 26.63 | 26.7 | 26.36 | 26.36 at ff_hot | schematic | met |
+| linearity | at most 1 % FS |  |  |  | | | not measured |
+| linearity_stretch | at most 0.25 % FS |  |  |  | | | not measured |
+| vcm_rejection | at most 1 % |  |  |  | | | not measured |
+| startup | at most 2 us |  |  |  | | | not measured |
+| calibration_time | at most 400 us |  |  |  | | | not measured |
+| power | at most 0.5 mW | 0.3387 |  |  | 0.3387 at tt | schematic | met |
+| phase_margin_main_n | at least 45 deg | 75.28 | 50.2 | -180 | -180 at ff_hot | schematic | missed |
+| phase_margin_aux_n | at least 45 deg | 49.62 | 45.24 | -180 | -180 at ff_hot | schematic | missed |
+| phase_margin_main_p | at least 45 deg | 81.83 | 82.99 | 85.7 | 81.83 at tt | schematic | met |
+| phase_margin_aux_p | at least 45 deg | 49.9 | 57.69 | 47.33 | 47.33 at ff_hot | schematic | met |
+| bias_startup | at most 1 us | 0.5741 | 0.645 | 0.5188 | 0.645 at ss_cold | schematic | met |
+| model_agreement | at most 1 % |  |  |  | | | not measured |
+| logic_bench | at most 0 |  |  |  | | | not measured |
+| logic_reset | at most 0 |  |  |  | | | not measured |
+| logic_route | at most 0 |  |  |  | | | not measured |
+| logic_slack_slow | at least 0 ns |  |  |  | | | not measured |
+| logic_slack_fast | at least 0 ns |  |  |  | | | not measured |
+
+Figures from the whole run `signoff run signoff/makvic.toml` on commit f33a691 (19 min wall, 105 min CPU on 8 cores), every one on the schematic. Its verdict was SIGNOFF FAIL only because signoff/pending did not yet list the misses; with the list as committed the same run ends SIGNOFF OPEN. A row is blank at a corner where that corner's run gave no value. The runs that did give values, read from their post logs:
+
+- sensitivity_midcode: 9.71 MHz/V at tt (offset 43.5 kHz), 6.05 MHz/V at ss_cold (offset 218 kHz), not measured at ff_hot.
+- sensitivity_midcode_mismatch: 16 of 20 samples from 8.48 to 11.69 MHz/V, 4 samples stopped.
+- startup: 2.29 us at ss_cold and 1.12 us at ff_hot, not measured at tt.
+- channel duty cycle: 49.8% at tt, 45.0% at ss_cold, 50.2% at ff_hot.
+
+Every row not met is missed or not measured, as the Status column says, and stands on signoff/pending with its reason. The main open problem is that ngspice stops with 'timestep too small' in some runs while a comparator crosses its threshold, so the linearity, vcm and startup rows have no value at tt in this run. Earlier `signoff sim` runs at tt, one comparator change before this commit, measured linearity 0.34% of full scale, vcm change 0.66% and start-up 1.27 us (doc/plots/transfer_tt.png is from that linearity run).
 
 ## Benches
 
