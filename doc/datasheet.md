@@ -2,7 +2,7 @@
 
 MAKVIC converts a differential voltage of 0.05 to 0.9 V into a square wave of 10 MHz/V for a counter. An attenuating V-I converter keeps both ends of its 25 kOhm conversion resistor at the input common mode while it halves the input, a steered bidirectional integrator charges a 5-bit trimmed capacitor, and a window comparator on a 0.5 V reference reverses the current at 0.475 V and 0.275 V. It runs from 1.08 to 1.32 V over -40 to 105 C on IHP SG13G2.
 
-This issue of the datasheet covers the first cut of the channel on schematics. The calibration logic, the model and the drawn core are not built yet.
+This edition of the datasheet covers the first cut of the channel on schematics. The calibration logic, the model and the drawn core are not built yet.
 
 ## Pins
 
