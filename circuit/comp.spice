@@ -59,7 +59,7 @@ xrepln e e rn vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 xreplsw rn ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * READY
-* ready rises only while pwr is high and ib carries current, about 1 ns after pwr.
+* ready rises only while pwr is high and ib carries current.
 * The copy is 1:1 with the diode, so it beats the keeper at ss_cold, where ib falls to 2.6 uA.
 * The copy takes its source from pwr, so it draws nothing while the cell is off.
 xrdsrc rd ib pwr vdd sg13_lv_pmos w=6u l=0.3u ng=1
