@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 
 import matplotlib
 
@@ -10,11 +11,20 @@ import numpy
 from makvic import post
 from makvic.measure import MeasureError, line_fit
 
+LIMITS = "signoff/makvic.limits.toml"
+
+
+def corner_supply(corner):
+    with open(LIMITS, "rb") as handle:
+        corners = {entry["name"]: entry["vdd"] for entry in tomllib.load(handle)["corner"]}
+    if corner not in corners:
+        raise MeasureError(f"no corner {corner} in {LIMITS}")
+    return corners[corner]
 
 
 def transfer(runs, corner, output):
     folder = os.path.join(runs, "linearity", corner)
-    os.environ.setdefault("SIGNOFF_VDD", {"tt": "1.2", "ss_cold": "1.08", "ff_hot": "1.32"}[corner])
+    os.environ["SIGNOFF_VDD"] = str(corner_supply(corner))
     result = post.frequencies(folder, "linearity")
     inputs = numpy.array(sorted(result))
     values = numpy.array([result[value][0] for value in inputs]) / 1e6

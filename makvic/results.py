@@ -30,12 +30,15 @@ def table(limits_path, values_path):
     values = read_values(values_path)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
-        if "min" in row and "max" not in row:
+        if "min" in row and "max" in row:
+            limit = f"{row['min']:g} to {row['max']:g}"
+        elif "min" in row:
             limit = f"at least {row['min']:g}"
-        if "max" in row and "min" not in row:
+        elif "max" in row:
             limit = f"at most {row['max']:g}"
-        limit = f"{limit or 'reported'} {row.get('unit', '')}".strip()
+        else:
+            limit = "reported"
+        limit = f"{limit} {row.get('unit', '')}".strip()
         measured = values.get(row["name"], {})
         cells = [f"{measured[corner][0]:.4g}" if corner in measured else "" for corner in CORNERS]
         if not measured:

@@ -85,7 +85,7 @@ Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners t
 | `make sizing` | the gm/ID and comparator-delay sweeps that write doc/tables/ |
 | `make plots` | the transfer curves in doc/plots/ from the last whole run |
 
-Simulations use `method=gear reltol=1e-4 rshunt=1e12`. The shunt of 1 TOhm on every node is a simulator aid against 'timestep too small' stops, which the comparator met while it sat near its trip point during start-up. It adds 1 pA/V, far below the 70 nA leakage budget of the ramp.
+Simulations use `method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12`. The looser absolute tolerances and the shunt of 1 TOhm on every node (1 pA/V, far below the 70 nA leakage budget of the ramp) cleared two of the first 'timestep too small' stops. They do not clear them all, as the Results section says, and the cause is still open (doc/failures/timestep_at_comparator_trip.md).
 
 ## Not built yet
 
