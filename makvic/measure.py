@@ -1,10 +1,14 @@
 import math
+import re
 
 import numpy
 
 
 class MeasureError(Exception):
     pass
+
+
+NUMBER = re.compile(r"[-+]?[0-9]\.([0-9]+)[eE][-+]([0-9]+)")
 
 
 # WAVEFORMS
@@ -19,19 +23,28 @@ def read_table(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: no waveform in it")
     names = lines[0]
+    digits = None
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+        # ngspice prints every number with the same mantissa, so a line cut short shows as a shorter one.
+        for field in fields:
+            match = NUMBER.fullmatch(field)
+            if not match:
+                raise MeasureError(f"{path}:{number}: not a number in '{' '.join(fields)}'")
+            shape = (len(match.group(1)), len(match.group(2)))
+            digits = digits or shape
+            if shape != digits:
+                raise MeasureError(f"{path}:{number}: '{field}' is cut short")
+        rows.append([float(field) for field in fields])
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    if data[-1, 0] <= data[0, 0]:
+        raise MeasureError(f"{path}: time does not advance")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -51,23 +64,49 @@ def crossings(time, value, threshold, edge):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(time, value, threshold, start=0.0, skip=2, least=2):
-    """Mean frequency over whole periods between rising crossings after start, the first skip periods dropped."""
+def edges(time, value, threshold, shortest=0.0):
+    """Rising and falling crossings with every pulse shorter than shortest removed, as a receiver sees them."""
     rises = crossings(time, value, threshold, "rise")
-    rises = rises[rises >= start]
-    rises = rises[skip:]
+    falls = crossings(time, value, threshold, "fall")
+    merged = sorted([(t, True) for t in rises] + [(t, False) for t in falls])
+    kept = []
+    for moment, rising in merged:
+        if kept and moment - kept[-1][0] < shortest:
+            kept.pop()
+            continue
+        if kept and kept[-1][1] == rising:
+            continue
+        kept.append((moment, rising))
+    return (numpy.array([t for t, rising in kept if rising]),
+            numpy.array([t for t, rising in kept if not rising]))
+
+
+def periods(time, value, threshold, start=0.0, skip=2, least=2, shortest=0.0):
+    """Rising crossings after start that bound whole periods, the first skip periods dropped.
+
+    The output must keep toggling to the end of the record: a last edge more than one mean
+    period before the end means that it stopped.
+    """
+    rises, falls = edges(time, value, threshold, shortest)
+    last = max(rises[-1] if len(rises) else -numpy.inf, falls[-1] if len(falls) else -numpy.inf)
+    rises = rises[rises >= start][skip:]
     if len(rises) < least + 1:
         raise MeasureError(f"{len(rises) - 1 if len(rises) else 0} whole periods after start, {least} needed")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if time[-1] - last > period:
+        raise MeasureError(f"the output stops at {last:.4g} s, {time[-1] - last:.3g} s before the end of the record")
+    return rises, falls
+
+
+def frequency(time, value, threshold, start=0.0, skip=2, least=2, shortest=0.0):
+    """Mean frequency over whole periods between rising crossings after start."""
+    rises, _ = periods(time, value, threshold, start, skip, least, shortest)
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def duty(time, value, threshold, start=0.0, skip=2):
+def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
     """Share of each whole period spent above threshold, averaged like frequency."""
-    rises = crossings(time, value, threshold, "rise")
-    falls = crossings(time, value, threshold, "fall")
-    rises = rises[rises >= start][skip:]
-    if len(rises) < 2:
-        raise MeasureError("no whole period for the duty cycle")
+    rises, falls = periods(time, value, threshold, start, skip, 1, shortest)
     high = 0.0
     for begin, end in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > begin) & (falls < end)]

@@ -5,12 +5,16 @@ import sys
 
 import numpy
 
-from makvic.measure import MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct, read_table
+from makvic.measure import MeasureError, crossings, duty, edges, frequency, periods, line_fit, linearity_error_pct, read_table
 
 # The start-up row promises a valid output 2 us after enable, so periods are counted from there.
 SETTLE = 2.0e-6
 FULL_SCALE = 0.9
 VALID_TOLERANCE = 0.02
+
+# COUNTING FLIP-FLOP
+COUNTER = "sg13g2_dfrbp_1"
+LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
 
 # BENCH INPUTS
 CASES = {
@@ -50,19 +54,66 @@ def case_files(folder, stem, expected):
     return {value: found[value] for value in wanted}
 
 
-def case_frequency(path, threshold):
+def constraint(text, cell, pin, kind, direction):
+    """First entry (fastest slews) of one setup or hold table of a Liberty cell pin, in ns."""
+    start = re.search(rf"cell\s*\(\s*\"?{cell}\"?\s*\)", text)
+    if not start:
+        raise MeasureError(f"no cell {cell} in the Liberty file")
+    end = re.search(r"\n\s*cell\s*\(", text[start.end():])
+    body = text[start.end():start.end() + end.start() if end else len(text)]
+    pin_start = re.search(rf"pin\s*\(\s*\"?{pin}\"?\s*\)", body)
+    if not pin_start:
+        raise MeasureError(f"no pin {pin} in {cell}")
+    pin_body = body[pin_start.end():]
+    next_pin = re.search(r"\n\s*pin\s*\(", pin_body)
+    pin_body = pin_body[:next_pin.start()] if next_pin else pin_body
+    for timing in re.split(r"timing\s*\(\s*\)", pin_body)[1:]:
+        if re.search(rf"timing_type\s*:\s*{kind}\s*;", timing):
+            table = re.search(rf"{direction}_constraint\s*\([^)]*\)\s*{{.*?values\s*\(\s*\\?\s*\"\s*([-0-9.eE+]+)", timing, re.S)
+            if not table:
+                raise MeasureError(f"{cell} {pin}: no {direction} table for {kind}")
+            return float(table.group(1))
+    raise MeasureError(f"{cell} {pin}: no {kind} timing")
+
+
+def shortest_pulse(text, cell=COUNTER):
+    """Narrowest pulse that the flip-flop's D input can capture, setup plus hold of each level, in s."""
+    high = constraint(text, cell, "D", "setup_rising", "rise") + constraint(text, cell, "D", "hold_rising", "fall")
+    low = constraint(text, cell, "D", "setup_rising", "fall") + constraint(text, cell, "D", "hold_rising", "rise")
+    width = max(high, low)
+    if width <= 0:
+        raise MeasureError(f"{cell}: setup plus hold of {width} ns is no pulse width")
+    return 1e-9 * width
+
+
+def counter_pulse():
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in LIBERTY:
+        raise MeasureError(f"no Liberty corner for process '{process}'")
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+                        f"sg13g2_stdcell_{LIBERTY[process]}.lib")
+    try:
+        with open(path) as handle:
+            return shortest_pulse(handle.read())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def case_frequency(path, threshold, shortest):
     table = read_table(path)
     if "v(fout)" not in table:
         raise MeasureError(f"{path}: no v(fout) column")
     time, fout = table["time"], table["v(fout)"]
-    return frequency(time, fout, threshold, start=SETTLE), duty(time, fout, threshold, start=SETTLE)
+    return (frequency(time, fout, threshold, start=SETTLE, shortest=shortest),
+            duty(time, fout, threshold, start=SETTLE, shortest=shortest))
 
 
 def frequencies(folder, bench):
     threshold = supply() / 2
+    shortest = counter_pulse()
     result = {}
     for value, path in case_files(folder, "fout", CASES[bench]).items():
-        result[value] = case_frequency(path, threshold)
+        result[value] = case_frequency(path, threshold, shortest)
     return result
 
 
@@ -131,38 +182,40 @@ def vcm(folder):
     return figures
 
 
-def first_valid_edge(time, fout, enable, threshold):
+def first_valid_edge(time, fout, enable, threshold, shortest=0.0):
     """Time from enable to the first edge from which every half-period lies within tolerance of the settled ones."""
     start = crossings(time, enable, threshold, "rise")
     if len(start) == 0:
         raise MeasureError("enable never rises")
-    rises = crossings(time, fout, threshold, "rise")
-    falls = crossings(time, fout, threshold, "fall")
-    edges = numpy.sort(numpy.concatenate([rises, falls]))
-    edges = edges[edges > start[0]]
-    rising = numpy.isin(edges, rises)
-    if len(edges) < 8:
-        raise MeasureError(f"{len(edges)} edges after enable, 8 needed to judge start-up")
-    halves = numpy.diff(edges)
+    rises, falls = edges(time, fout, threshold, shortest)
+    moments = numpy.sort(numpy.concatenate([rises, falls]))
+    moments = moments[moments > start[0]]
+    rising = numpy.isin(moments, rises)
+    if len(moments) < 8:
+        raise MeasureError(f"{len(moments)} edges after enable, 8 needed to judge start-up")
+    halves = numpy.diff(moments)
+    if time[-1] - moments[-1] > 2 * numpy.mean(halves[-4:]):
+        raise MeasureError(f"the output stops at {moments[-1]:.4g} s, {time[-1] - moments[-1]:.3g} s before the end of the record")
     settled_high = numpy.mean(halves[-4:][rising[-5:-1]])
     settled_low = numpy.mean(halves[-4:][~rising[-5:-1]])
     target = numpy.where(rising[:-1], settled_high, settled_low)
     good = numpy.abs(halves / target - 1) <= VALID_TOLERANCE
     for index in range(len(halves)):
         if numpy.all(good[index:]):
-            return edges[index] - start[0]
+            return moments[index] - start[0]
     raise MeasureError("no half-period is settled")
 
 
 def startup(folder):
     threshold = supply() / 2
+    shortest = counter_pulse()
     figures = {}
     for value, path in case_files(folder, "fout", CASES["startup"]).items():
         table = read_table(path)
         for name in ("v(fout)", "v(en)"):
             if name not in table:
                 raise MeasureError(f"{path}: no {name} column")
-        figures[f"t_valid_{label(value)}_us"] = 1e6 * first_valid_edge(table["time"], table["v(fout)"], table["v(en)"], threshold)
+        figures[f"t_valid_{label(value)}_us"] = 1e6 * first_valid_edge(table["time"], table["v(fout)"], table["v(en)"], threshold, shortest)
     figures["t_valid_us"] = max(figures.values())
     return figures
 
@@ -172,10 +225,10 @@ def power(folder):
     path = os.path.join(folder, "power.dat")
     table = read_table(path)
     time = table["time"]
-    rises = crossings(time, table["v(fout)"], threshold, "rise")
-    rises = rises[rises >= SETTLE][2:]
-    if len(rises) < 6:
-        raise MeasureError(f"{path}: {max(len(rises) - 1, 0)} whole periods, 5 needed")
+    try:
+        rises, _ = periods(time, table["v(fout)"], threshold, start=SETTLE, least=5, shortest=counter_pulse())
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
     window = (time >= rises[0]) & (time <= rises[-1])
     sources = [name[3:-1] for name in table if name.startswith("i(v") and name.endswith(")")]
     if "vdd" not in sources:

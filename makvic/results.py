@@ -24,12 +24,17 @@ def read_values(path):
     return values
 
 
+def corner_names(limits):
+    names = [corner["name"] for corner in limits.get("corner", [])]
+    return names or CORNERS
+
+
 def table(limits_path, values_path):
     with open(limits_path, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+        limits = tomllib.load(handle)
     values = read_values(values_path)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    for row in limits["spec"]:
         if "min" in row and "max" in row:
             limit = f"{row['min']:g} to {row['max']:g}"
         elif "min" in row:
@@ -51,8 +56,12 @@ def table(limits_path, values_path):
             inside = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
             status = "met" if inside else "missed"
         else:
-            where, value = max(plain.items(), key=lambda item: item[1])
+            where, value = max(plain.items(), key=lambda item: abs(item[1]))
             status = "reported"
+        absent = [corner for corner in row.get("corners", corner_names(limits))
+                  if not any(place == corner or place.startswith(corner + " ") for place in plain)]
+        if absent and status != "missed":
+            status = f"incomplete, no value at {', '.join(absent)}"
         if row.get("stretch"):
             status += ", stretch"
         lines.append(f"| {row['name']} | {limit} | {' | '.join(cells)} | {value:.4g} at {where} | {netlist} | {status} |")

@@ -1,10 +1,12 @@
+import pathlib
+
 import numpy
 import pytest
 
 from makvic.measure import (MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct,
                             read_table, worst)
 
-CASES = "tests/cases"
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def square(f, high_share=0.5, periods=12, edge=1e-9, points=40, delay=0.0):
@@ -150,3 +152,19 @@ def test_garbled_number_fails():
 def test_short_line_fails():
     with pytest.raises(MeasureError, match="fields"):
         read_table(f"{CASES}/fout_short_line.dat")
+
+
+def test_equal_time_stamps_are_accepted():
+    table = read_table(CASES / "fout_equal_stamps.dat")
+    assert list(table["time"][1:3]) == [1e-9, 1e-9]
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(MeasureError, match="backwards"):
+        read_table(CASES / "fout_backwards.dat")
+
+
+def test_last_line_cut_short_fails():
+    # the last value 1.2000000000e-01 cut to 1.2000000000e-0 would add a false rising edge
+    with pytest.raises(MeasureError, match="cut short"):
+        read_table(CASES / "fout_cut_short.dat")

@@ -1,9 +1,13 @@
+import pathlib
+
 import numpy
 import pytest
 
 from makvic import post
 from makvic.measure import MeasureError
 from tests.test_measure import square
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def write(path, columns):
@@ -23,6 +27,7 @@ def oscillation(f, stop=6e-6):
 def run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post, "counter_pulse", lambda: 80e-12)
     return tmp_path
 
 
@@ -57,7 +62,7 @@ def test_missing_case_fails(run, capsys):
 
 
 def test_garbled_case_fails(run, capsys):
-    (run / "fout_0.5.dat").write_text(open("tests/cases/fout_garbled.dat").read())
+    (run / "fout_0.5.dat").write_text(open(CASES / "fout_garbled.dat").read())
     assert post.main(["channel"]) == 1
     assert "not a number" in capsys.readouterr().err
 
@@ -106,3 +111,73 @@ def test_power_needs_voltage_of_each_source(run):
                               "i(vvdd)": numpy.full_like(time, -1e-4), "i(vvrefs)": numpy.full_like(time, -5e-6)})
     with pytest.raises(MeasureError, match="without the voltage"):
         post.power(str(run))
+
+
+# COUNTING FLIP-FLOP
+
+def test_pulse_width_from_setup_and_hold():
+    text = (CASES / "counter.lib").read_text()
+    # high pulse 0.12 + 0.03, low pulse 0.10 - 0.02; the wider one counts
+    assert post.shortest_pulse(text, "counter_cell") == pytest.approx(150e-12, rel=1e-9)
+
+
+def test_pulse_width_of_missing_cell_fails():
+    with pytest.raises(MeasureError, match="no cell"):
+        post.shortest_pulse((CASES / "counter.lib").read_text(), "other_cell")
+
+
+def test_pulse_width_of_missing_table_fails():
+    text = (CASES / "counter.lib").read_text().replace("hold_rising", "hold_falling")
+    with pytest.raises(MeasureError, match="no hold_rising"):
+        post.shortest_pulse(text, "counter_cell")
+
+
+def test_pulse_width_of_kit_flip_flop(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert 30e-12 < post.counter_pulse() < 300e-12
+
+
+def test_unknown_process_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(MeasureError, match="no Liberty corner"):
+        post.counter_pulse()
+
+
+def with_runts(time, fout, moments, width=50e-12, edge=10e-12):
+    """Adds a pulse to 1.2 V of the given width at each moment where the signal is low."""
+    corners = []
+    for moment in moments:
+        corners += [(moment, 0.0), (moment + edge, 1.2), (moment + edge + width, 1.2), (moment + 2 * edge + width, 0.0)]
+    keep = numpy.ones(len(time), bool)
+    for moment in moments:
+        keep &= ~((time >= moment) & (time <= moment + 2 * edge + width))
+    merged = sorted(list(zip(time[keep], fout[keep])) + corners)
+    return numpy.array([t for t, _ in merged]), numpy.array([v for _, v in merged])
+
+
+def test_runt_is_not_a_period(run):
+    time, fout = oscillation(4.9e6)
+    period = 1 / 4.9e6
+    moments = [(k + 0.75) * period for k in range(12, 28)]
+    time, fout = with_runts(time, fout, moments)
+    write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
+    assert post.channel(str(run))["f_mhz"] == pytest.approx(4.9, rel=1e-3)
+
+
+def test_pulse_wider_than_counter_limit_is_a_period(run):
+    time, fout = oscillation(4.9e6)
+    period = 1 / 4.9e6
+    moments = [(k + 0.75) * period for k in range(12, 28)]
+    time, fout = with_runts(time, fout, moments, width=1e-9)
+    write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
+    # every period from 2.45 us on holds a second one, which the counter sees
+    assert post.channel(str(run))["f_mhz"] > 1.5 * 4.9
+
+
+def test_output_that_stops_fails(run, capsys):
+    time, fout = oscillation(4.9e6, stop=3.3e-6)
+    time = numpy.concatenate([time, [4.5e-6]])
+    fout = numpy.concatenate([fout, [0.0]])
+    write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
+    assert post.main(["channel"]) == 1
+    assert "stops" in capsys.readouterr().err

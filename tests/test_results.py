@@ -1,7 +1,11 @@
+import pathlib
+
+import pytest
+
 from makvic.measure import MeasureError
 from makvic.results import table
 
-import pytest
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def row(text, name):
@@ -9,7 +13,7 @@ def row(text, name):
 
 
 def test_worst_corner_and_status():
-    text = table("tests/cases/limits.toml", "tests/cases/values.csv")
+    text = table(CASES / "limits.toml", CASES / "values.csv")
     assert "0.62 at ss_cold" in row(text, "power")
     assert row(text, "power").endswith("| missed |")
     assert "12.4 at ff_hot" in row(text, "sensitivity")
@@ -19,9 +23,22 @@ def test_worst_corner_and_status():
 
 def test_missing_values_file_fails():
     with pytest.raises(MeasureError, match="cannot read"):
-        table("tests/cases/limits.toml", "tests/cases/no_such_values.csv")
+        table(CASES / "limits.toml", CASES / "no_such_values.csv")
 
 
 def test_garbled_value_fails():
     with pytest.raises(MeasureError, match="no number"):
-        table("tests/cases/limits.toml", "tests/cases/values_garbled.csv")
+        table(CASES / "limits.toml", CASES / "values_garbled.csv")
+
+
+def test_row_with_a_missing_corner_is_not_met():
+    text = table(CASES / "limits.toml", CASES / "values_missing_corner.csv")
+    assert row(text, "sensitivity").endswith("| incomplete, no value at ss_cold, ff_hot |")
+    assert row(text, "power").endswith("| missed |")
+
+
+def test_reported_worst_is_largest_magnitude_in_both_orders():
+    text = table(CASES / "limits.toml", CASES / "values.csv")
+    assert "-230 at ss_cold" in row(text, "offset_signed")
+    text = table(CASES / "limits.toml", CASES / "values_reversed.csv")
+    assert "-230 at ss_cold" in row(text, "offset_signed")

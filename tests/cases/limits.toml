@@ -15,3 +15,8 @@ unit = "MHz/V"
 name = "offset"
 figure = "midcode.offset_khz"
 unit = "kHz"
+
+[[spec]]
+name = "offset_signed"
+figure = "midcode.offset_khz"
+unit = "kHz"
