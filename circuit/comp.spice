@@ -2,113 +2,79 @@
 .subckt comp inp inn out pwr ib vdd vss
 
 * POWER CONTROL
-* drives the tail switch and the resets, about 5 um of gate
-xpwrp pwrb pwr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpwrn pwrb pwr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpwrp pwrb pwr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives four switches and two holds
+xpwrn pwrb pwr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic only
 
-* BIAS AND TAIL
-* 4 uA diode from the bias block
-xdiode ib ib vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
-* tail 7.5:1, 30 uA near weak inversion; the table gives 30 uA as fast as 40 or 60
-xtail td ib vdd vdd sg13_lv_pmos w=45u l=0.3u ng=8
-* switch at the tail drain, so the tail gate and ib never move
-xtailsw cs pwrb td vdd sg13_lv_pmos w=16u l=0.13u ng=4
-* ties td to vdd while off, otherwise it sits between two off devices when ib is dead
-xtdoff td pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* always-on 0.2 uA keeps the pair, its loads and both copies conducting in every state
-xkeep cs vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* BIAS
+xdiode ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ ib 4 uA, the unit of every tail
+xtail1 td1 ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14 $ 7:1, 28 uA at tt, about 1 uA/um keeps V_DS,sat near 0.1 V
+xtail2 td2 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1
+xtail3 td3 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1
+xtail4 td4 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1
+* switches at the tail drains, so the tail gates and ib never move
+xsw1 cs1 pwrb td1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ 5 mV at 30 uA
+xsw2 cs2 pwrb td2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ room is ample after the first stage
+xsw3 cs3 pwrb td3 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw4 cs4 pwrb td4 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xoff1 td1 pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ tail drains to vdd while off
+xoff2 td2 pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xoff3 td3 pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xoff4 td4 pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xkeep cs1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ 0.2 uA keeps the pair conducting while off
 
-* INPUT PAIR
-* 15 uA each in weak inversion, V_SG about 0.47 V at ss_cold
-xpairp d1 inp cs vdd sg13_lv_pmos w=48u l=0.3u ng=8
-xpairn d2 inn cs vdd sg13_lv_pmos w=48u l=0.3u ng=8
-* diode loads, gain about 1.5 and a pole near 2 GHz
-xloadp d1 d1 vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-xloadn d2 d2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-
-* CASCODE BIAS
-* 1 uA from ib, stops with the bias block
-xcnsrc vcn ib vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1
-* long diode puts vcn near 0.62 V, copies sit at 0.2 V
-xcndio vcn vcn vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-xcpsnk vcp vcn vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-* vcp about 0.6 V below vdd, mirror sources sit 0.15 V below vdd
-xcpdio vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-
-* DIFFERENCE CURRENT INTO E
-* The copies of d1 and d2 see equal drain voltages through the cascodes, so their
-* error is common and cancels. Without cascodes the offset moved by 4 mV per 0.1 V of x against e.
-* 1:1 copies of the loads, 15 uA each
-xsinkp m5 d2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-xsinkn m6 d1 vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-* cascodes, weak inversion, need only 0.1 V
-xcascp e vcn m5 vss sg13_lv_nmos w=4u l=0.5u ng=2
-xcascn x vcn m6 vss sg13_lv_nmos w=4u l=0.5u ng=2
-* low-voltage cascode mirror, 15 uA
-xmirp z2 x vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
-xsource z1 x vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
-xpcascp x vcp z2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xpcascn e vcp z1 vdd sg13_lv_pmos w=8u l=0.5u ng=2
-
-* REPLICA
-* Diode-connected copy of the gain unit holds e at its trip point at balance.
-* Every unit below is built from 0.3/0.15 um fingers with 0.5 um of switch per finger,
-* so all trip points agree and each node sits at the next trip point at balance.
-xreplp e e vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
-xrepln e e rn vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xreplsw rn ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* READY
-* ready rises only while pwr is high and ib carries current.
-* The copy is 1:1 with the diode, so it beats the keeper at ss_cold, where ib falls to 2.6 uA.
-* The copy takes its source from pwr, so it draws nothing while the cell is off.
-xrdsrc rd ib pwr vdd sg13_lv_pmos w=6u l=0.3u ng=1
-* reset while off
-xrdrst rd pwrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* keeper, about 1 uA, holds rd low when ib is dead and lets go once rd is high
-xrdkeep rd rdb vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-* minimum inverters, rd rises slowly and loads nothing else
-xrd1p rdb rd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xrd1n rdb rd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* drives the preset, the replica switch and six stage switches, about 10 um of gate
-xrd2p ready rdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xrd2n ready rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* e high is the inactive level; the replica is cut meanwhile, so nothing fights the preset
-xpreset e ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* PREAMPLIFIER
+* weak inversion, area for 1 mV of offset
+xpairp d1 inp cs1 vdd sg13_lv_pmos w=16u l=0.4u ng=4
+xpairn d2 inn cs1 vdd sg13_lv_pmos w=16u l=0.4u ng=4
+* resistor loads add no gate capacitance, gain gm R about 4
+xloadp d1 vss vss rppd w=0.5u l=31u b=0
+xloadn d2 vss vss rppd w=0.5u l=31u b=0
 
 * GAIN STAGES
-* four input fingers on one diode-connected finger, gain about 3 each, balance at the trip point
-xinv1p f e vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xinv1n f e s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xsw1 s1 ready vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* one finger of diode load per four input fingers
-xld1p f f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xld1n f f s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xsw2 s2 ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* second stage equal to the first
-xinv2p g f vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xinv2n g f s3 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xsw3 s3 ready vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xld2p g g vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xld2n g g s4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xsw4 s4 ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* g high and h low while off or not ready; the pwr devices act at once on power-down
-* minimum pulls, they only hold g and h against the cut stages
-xgsetp g pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xgsetr g ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xhrstp h pwrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xhrstr h rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg2p e1 d1 cs2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xg2n e2 d2 cs2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xr2p e1 vss vss rhigh w=0.5u l=18u b=0
+xr2n e2 vss vss rhigh w=0.5u l=18u b=0
+xg3p f1 e1 cs3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xg3n f2 e2 cs3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xr3p f1 vss vss rhigh w=0.5u l=18u b=0
+xr3n f2 vss vss rhigh w=0.5u l=18u b=0
+
+* CONVERTER
+* PMOS pair on an NMOS mirror, g2 high is the active level
+xcvp g1 f2 cs4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcvn g2 f1 cs4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmird g1 g1 vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 $ mirror diode
+xmiro g2 g1 vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 $ matched to xmird
+xholdg g2 rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ g2 low while off or not ready
+
+* BALANCED STAGE
+* copy of the mirror diode against a copy of its current, so h trips where g2 balances
+xcs h g2 vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 $ equal to xmird
+xsrc td5 ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 1:1, the current of one side of the converter
+xsw5 h pwrb td5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic-size switch
+xoff5 td5 pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ ties td5 to vdd while off
+* h high is the inactive level while off or not ready
+xholdp h pwr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xholdr h ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* READY
+* ready rises only while pwr is high and ib carries current, a 1:1 copy of the diode against a 1 uA keeper
+xrdsrc rd ib pwr vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xrdrst rd pwrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ reset while off
+xrdkeep rd vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ always on, holds rd low whenever ib is dead
+xrdcap vss rd vss vss sg13_lv_nmos w=2u l=1u ng=1 $ gate capacitance delays ready by a few ns
+xrd1p rdb rd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ logic only
+xrd1n rdb rd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xrd2p ready rdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ logic only
+xrd2n ready rdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 
 * OUTPUT INVERTERS
-* same fingers, so the trip of h matches g at balance
-xinv3p h g vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=4
-xinv3n h g s5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xsw5 s5 ready vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* drives the latch input and 12 fF of route
-xinv4p out h vdd vdd sg13_lv_pmos w=3.9u l=0.13u ng=13
-xinv4n out h vss vss sg13_lv_nmos w=1.95u l=0.13u ng=13
+xinv1p hb h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on h
+xinv1n hb h vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xinv2p out hb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the latch input and 12 fF of route
+xinv2n out hb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * WIRE LOAD
-* route to the latch, about 60 um
-xwire out vss cparasitic c=12f
+xwire out vss cparasitic c=12f $ route to the latch, about 60 um
 .ends comp

@@ -61,11 +61,10 @@ x4dup vcns nb g4d vss sg13_lv_nmos w=4u l=0.13u ng=1
 x4ddn g4d bb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * COMPARATOR POWER
-* pwr_hi follows qb and pwr_lo follows q, so a comparator sleeps only after the latch has flipped
+* pwr_hi follows qb and pwr_lo follows q, so a comparator sleeps only after the latch has flipped.
+* en low forces qb high, so comp_hi stays powered and wakes with the bias block.
 xphnp phn qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xphnp2 phn en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xphnn1 phn qb nph vss sg13_lv_nmos w=1u l=0.13u ng=1
-xphnn2 nph en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xphnn phn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * drives about 10 um of gate in the comparator and the route
 xphp pwr_hi phn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xphn pwr_hi phn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
