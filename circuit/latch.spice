@@ -3,35 +3,35 @@
 
 * RS LATCH
 * q = nand(sb, qb) is 1 while discharging; en low forces qb high and so the charging state
-xq1p q sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xq2p q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xq1n q sb nq vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xq2n nq qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xqb1p qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xqb2p qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xq1p q sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xq2p q qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xq1n q sb nq vss sg13_lv_nmos w=3u l=0.13u ng=1
+xq2n nq qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xqb1p qb rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xqb2p qb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xqb3p qb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xqb1n qb rb nqb1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xqb2n nqb1 q nqb2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xqb3n nqb2 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xqb1n qb rb nqb1 vss sg13_lv_nmos w=4u l=0.13u ng=1
+xqb2n nqb1 q nqb2 vss sg13_lv_nmos w=4u l=0.13u ng=1
+xqb3n nqb2 en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * NON-OVERLAP PAIR
 * a is 1 while g3d and g4c are off, b while g3c and g4d are off. The cross-coupled
 * NORs never let both be 1, so the on cascode of a side turns on before the other turns off.
-xa1p a1 q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xa2p a b a1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xa1n a q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xa2n a b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xb1p b1 qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xb2p b a b1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xb1n b qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xb2n b a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xa1p a1 q vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xa2p a b a1 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xa1n a q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xa2n a b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xb1p b1 qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xb2p b a b1 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xb1n b qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xb2n b a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * PRE-DRIVERS
 * na, nb drive the pull-ups and the NMOS pulls, about 40 fF each
-xnap na a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xnan na a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnbp nb b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xnbn nb b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnap na a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xnan na a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xnbp nb b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xnbn nb b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * aa, bb drive the PMOS pulls to vcps and the g4 pull-downs, about 30 fF each
 xaap aa na vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xaan aa na vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
