@@ -1,0 +1,8 @@
+# Latch started in the discharging state
+
+The first run of the new comp bench at tt, with comp_hi powered while en is low, left the latch in the discharging state from enable until the ramp reached VL at 1.9 us.
+
+- At 10 ns, with en still low, comp_hi showed ready high (rd at 0.61 V) and an undefined h, so sb was low. q = nand(sb, qb) went high while en held qb high, and when en rose qb fell, pwr_hi dropped and comp_lo took over with the ramp still above VL.
+- Cause: the keeper on rd was gated by rdb, so rd and rdb formed a latch whose state came from the operating point. With ib dead the copy carries nothing, but nothing pulled a high rd down either.
+- Fix: the keeper gate is tied to vdd (circuit/comp.spice, READY), so rd falls whenever ib is dead, whatever the operating point, and h is held at its inactive level. The copy is 1:1 with the diode and beats the keeper at ss_cold (ready 8 ns after pwr there).
+- Check: `signoff sim signoff/makvic.toml comp --corner tt,ss_cold,ff_hot --samples 0`. The latch first flips 1.8 ns (tt), 2.3 ns (ss_cold) and 1.5 ns (ff_hot) after the ramp first crosses VH (start_margin_ns), comp_hi is ready 45 ns after en at tt.
