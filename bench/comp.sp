@@ -139,6 +139,10 @@ if start_margin_fast < start_margin_slow
   let start_margin = start_margin_fast
 end
 meas tran rdy0 when v(xs.xhigh.ready)=mid rise=1
+* state while en is low: q low (charging), pwr_hi high, sb inactive
+meas tran qlow find v(xs.xlatch.q) at=15n
+meas tran phlow find v(phs) at=15n
+meas tran sblow find v(sbs) at=15n
 let t_ready_us = (rdy0 - 20n)*1e6
 
 * TAIL ROOM WHEN THE OUTPUT SWITCHES, SLOW RAMP
@@ -216,6 +220,9 @@ echo "wake_lo_ns = $&wake_lo"
 echo "wake_ns = $&wake"
 echo "start_margin_ns = $&start_margin"
 echo "t_ready_us = $&t_ready_us"
+echo "q_en_low_v = $&qlow"
+echo "pwr_hi_en_low_v = $&phlow"
+echo "sb_en_low_v = $&sblow"
 echo "offset_mv = $&offset_hi"
 echo "offset_lo_mv = $&offset_lo"
 echo "window_error_mv = $&window_error"

@@ -71,7 +71,7 @@ xholdr h ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrdsrc rd ib pwr vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ equal to xdiode, draws nothing while off
 xrdrst rd pwrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ reset while off
 xrdkeep rd vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ long and narrow, well below the copy at ss_cold
-xrdcap vss rd vss vss sg13_lv_nmos w=2u l=1u ng=1 $ gate capacitance, ready 8 ns after pwr
+xrdcap vss rd vss vss sg13_lv_nmos w=2u l=1u ng=1 $ gate capacitance, ready 8 ns after pwr at ss_cold
 xrd1p rdb rd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ logic only
 xrd1n rdb rd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 xrd2p ready rdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ logic only

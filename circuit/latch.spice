@@ -2,14 +2,15 @@
 .subckt latch sb rb en g3c g3d g4c g4d pwr_hi pwr_lo fout vcps vcns vdd vss
 
 * RS LATCH
-* q = nand(sb, qb) is 1 while discharging; en low forces qb high and so the charging state
+* q = nand(sb, qb) is 1 while discharging; en low forces qb high and so the charging state.
+* 3 um pulls and 4 um stacks, q and qb each drive the non-overlap pair and a power inverter.
 xq1p q sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xq2p q qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xq1n q sb nq vss sg13_lv_nmos w=3u l=0.13u ng=1
 xq2n nq qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xqb1p qb rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xqb2p qb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xqb3p qb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xqb3p qb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds qb only while en is low, off the loop path
 xqb1n qb rb nqb1 vss sg13_lv_nmos w=4u l=0.13u ng=1
 xqb2n nqb1 q nqb2 vss sg13_lv_nmos w=4u l=0.13u ng=1
 xqb3n nqb2 en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -17,6 +18,7 @@ xqb3n nqb2 en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * NON-OVERLAP PAIR
 * a is 1 while g3d and g4c are off, b while g3c and g4d are off. The cross-coupled
 * NORs never let both be 1, so the on cascode of a side turns on before the other turns off.
+* 6 um series PMOS, so the rising edge of b, which turns g3c off, keeps up with the falling one.
 xa1p a1 q vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xa2p a b a1 vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xa1n a q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -27,7 +29,7 @@ xb1n b qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xb2n b a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * PRE-DRIVERS
-* na, nb drive the pull-ups and the NMOS pulls, about 40 fF each
+* na, nb drive the pull-ups and the NMOS pulls, about 40 fF each, 8 and 4 um in two fingers
 xnap na a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xnan na a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xnbp nb b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -63,8 +65,8 @@ x4ddn g4d bb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 * COMPARATOR POWER
 * pwr_hi follows qb and pwr_lo follows q, so a comparator sleeps only after the latch has flipped.
 * en low forces qb high, so comp_hi stays powered and wakes with the bias block.
-xphnp phn qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xphnn phn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xphnp phn qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic only, off the loop path
+xphnn phn qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic only, off the loop path
 * drives about 10 um of gate in the comparator and the route
 xphp pwr_hi phn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xphn pwr_hi phn vss vss sg13_lv_nmos w=1u l=0.13u ng=1

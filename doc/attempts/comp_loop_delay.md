@@ -15,26 +15,28 @@ The sizing runs used the cell alone with an ideal ib (4.1 uA at tt as the bias b
 | 1 | pair 40u/0.3u on rppd, decision pair into diode and cross-coupled NMOS (1.2:1), NMOS copies into a PMOS mirror, three inverters | 4.55 ns | 12.7 ns | 5.42 ns | d lags 0.8 ns, the decision nodes swing 0.5 V on 4 uA a side and the copy stage slews |
 | 2 | as 1 with a 40 uA tail, pair 24u/0.4u, 12 kOhm, cross-coupled ratio swept 0.7 to 2 | 2.29 ns (0.7) to 5.07 ns (1.5) | 2.46 to 31.3 ns | 2.87 ns (0.7) | below 1 the latch has no regeneration, above 1 its hysteresis adds v0 and it starts each flip from a node at 0 V |
 | 3 | preamplifier, PMOS pair on an NMOS mirror, inverter | 0.93 ns | -18.3 ns | 2.67 ns | the mirror output rests 0.1 V from the inverter trip, a 3.7 mV early trip that hides t0 (2.5 ns) |
-| 4 | preamplifier, two rhigh-loaded PMOS stages, converter, inverter | 1.31 ns | 0.32 ns | 1.78 ns | t0 1.37 ns, but the converter high level (its source node) against the inverter trip gives v0 = -3.2 mV at ff_hot |
+| 4 | preamplifier, two rhigh-loaded PMOS stages, converter, inverter | 1.34 ns | -0.19 ns | 1.84 ns | t0 1.43 ns, but the converter high level (its source node) against the inverter trip gives v0 = -3.2 mV at ff_hot |
 | 5 | as 4 with a CML latch (cross-coupled PMOS on the second load) | 2.19 to 3.22 ns | 3.3 to 16.9 ns | | the latch nodes saturate before the crossing and its hysteresis adds v0 |
 | 6 | preamplifier lifted on a diode, self-biased CMOS (Bazes) stage | 3.75 ns | 21.1 ns | 12.9 ns | the stage inputs sit where neither half has gain at ss_cold |
-| 7 | as 4 with a balanced stage after the converter (the cell now in circuit/comp.spice) | 1.76 ns | 3.09 ns | 1.80 ns | t0 1.68 ns at tt, 1.72 ns at ss_cold, 1.43 ns at ff_hot, v0 0.2 to 0.3 mV at every corner |
-| 8 | as 7 with twice the converter and balanced-stage current (+8 uA) | 1.65 ns | 2.77 ns | | 0.1 ns for 15% more current |
+| 7 | as 4 with a balanced stage after the converter | 1.76 ns | 3.09 ns | 1.80 ns (ib 2.64 uA) | t0 1.68 ns at tt, v0 0.2 to 0.3 mV at every corner |
+| 8 | as 7 with twice the converter and balanced-stage current (+8 uA), the cell now in circuit/comp.spice | 1.65 ns | 2.77 ns | | 0.1 ns for 15% more current; kept because the channel ran through at tt with it |
 
 Positive feedback around the converter or the balanced stage (a PMOS from h to g2, an NMOS from hb to h) moved nothing (1.79 and 1.77 ns against 1.76 ns), since the time goes before g2 reaches its balance.
 
 ## The cell in the channel
 
-`signoff sim signoff/makvic.toml comp --corner tt,ss_cold,ff_hot --samples 0 -j 2` with the bias block, the string, the latch and the cascode loads:
+`signoff sim signoff/makvic.toml comp --corner C --samples 0` for each corner, with the bias block, the string, the latch and the cascode loads, on the committed cell (with the gate load on g2 that the channel needs, see the note on the timestep stops):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop delay at VH, 3.6 mV/ns (ns) | 2.10 | 2.70 | see results |
-| loop delay at VL, 3.6 mV/ns (ns) | 2.00 | 2.63 | |
-| loop delay at VH, 0.2 mV/ns (ns) | 3.43 | 4.26 | |
-| loop delay at VL, 0.2 mV/ns (ns) | 3.72 | 4.43 | |
-| t0 at VH, VL (ns) | 2.02, 1.90 | 2.61, 2.52 | |
+| loop delay at VH, 3.6 mV/ns (ns) | 2.24 | 2.87 | 1.86 |
+| loop delay at VL, 3.6 mV/ns (ns) | 2.14 | 2.79 | 1.75 |
+| loop delay at VH, 0.2 mV/ns (ns) | 3.53 | 4.50 | 2.82 |
+| loop delay at VL, 0.2 mV/ns (ns) | 3.78 | 4.67 | 3.11 |
+| t0 at VH, VL (ns) | 2.16, 2.04 | 2.77, 2.68 | 1.80, 1.67 |
+| v0 at VH, VL (mV) | 0.27, 0.35 | 0.34, 0.40 | 0.20, 0.29 |
+| aim (ns) | 0.7 | 1.2 | |
 
 ## Why it stops here
 
-Each linear stage lags the ramp by its gain times C/gm. At about 60 uA for the cell the preamplifier (gain 4 on 25 fF) takes 0.3 ns, each small stage 0.25 ns, and the converter with the balanced stage about 0.9 ns, since they must carry the output from rest to the logic trip on a few uA. The latch path adds 0.33 ns at tt and 0.51 ns at ss_cold. Reaching 0.7 ns would need about four times the current in every stage, or a regenerative stage resting at its trip point when the ramp arrives, which a continuous-time cell woken at the far threshold does not have. What the cell does give is a delay nearly constant over the corners (t0 within 25% from ss_cold to ff_hot) and a v0 under 0.4 mV, so the window compensation can be set for it.
+Each linear stage lags the ramp by its gain times C/gm. At about 70 uA for the cell the preamplifier (gain 4 on 25 fF) takes 0.3 ns, each small stage 0.25 ns, and the converter with the balanced stage about 0.9 ns, since they must carry the output from rest to the logic trip on a few uA. The latch path adds 0.33 ns at tt and 0.51 ns at ss_cold after upsizing its gates (0.41 and 0.64 ns before), and the gate load on g2 that keeps ngspice running costs another 0.2 ns. Reaching 0.7 ns would need about four times the current in every stage, or a regenerative stage resting at its trip point when the ramp arrives, which a continuous-time cell woken at the far threshold does not have. What the cell does give is a delay that follows the corners as the compensation does. With N set for the mean t0 at tt, 2.1 ns (N = 0.12 R_T C / t0, about 29 with R_T = 100 kOhm and C = 5 pF), the compensated delay t_c grows 21% at ss_cold and shrinks 19% at ff_hot, to about 2.5 and 1.7 ns. Against t0 of 2.73 and 1.74 ns (mean of VH and VL) that leaves 0.2 ns and 0.05 ns, inside the 0.45 ns of residual that the linearity budget allows. v0 stays under 0.4 mV at every corner, 0.2% of the window, and the calibration takes it out.
