@@ -32,36 +32,57 @@ xohi ib_hi nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 xolo ib_lo nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 
 * CASCODE GATE LINES
+* T3C and T4C copy T1C and T2C by gate voltage, so each driver rail is the converter's own
+* cascode line: a replica sets the level and a regulator holds the rail on it, sinking the
+* gate charge that the drivers dump into vcps and sourcing what they draw from vcns.
 * vdd - vcp = V_SG(T1C at 18 uA) + I R_C, a PTAT drop as T1 needs about 4 V_T
-xcpn vcp nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
-xcpr vcp vcp rcp vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ T1C replica, 0.375 uA/um as T1C at 18 uA
+xcpn vcpr nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
+xcpr vcpr vcpr rcp vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ T1C replica, 0.375 uA/um as T1C at 18 uA
 xcpres vdd rcp vss rppd w=0.5u l=400u b=0 $ V_SD of T1
-xcnp vcn pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
-xcnr vcn vcn rcn vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ T2C replica, 1.125 uA/um as T2C at 18 uA
-xcnres rcn vss vss rppd w=0.5u l=400u b=0 $ V_DS of T2
+* vcn = V_GS(T2C at 18 uA) + I R_C, with R_C set so T2 and T4 keep about 0.12 V at full scale
+* and T4C keeps its drain room at VL at low current
+xcnp vcnr pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
+xcnr vcnr vcnr rcn vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ T2C replica, 1.125 uA/um as T2C at 18 uA
+xcnres rcn vss vss rppd w=0.5u l=270u b=0 $ V_DS of T2 at full scale
+
+* UPPER LINE REGULATOR
+* PMOS pair, as the line sits 0.47 V above vss at ss_cold; the output sinks the dumped charge
+xrpt rpt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA tail, copy of xm3
+xrpa rpy vcpr rpt vdd sg13_lv_pmos w=8u l=1u ng=2 $ deep weak inversion, 0.15 V of tail room at ss_cold
+xrpb rpd vcps rpt vdd sg13_lv_pmos w=8u l=1u ng=2 $ pair half on the line
+xrpm rpd rpd vss vss sg13_lv_nmos w=2u l=2u ng=1 $ mirror diode
+xrpn rpy rpd vss vss sg13_lv_nmos w=2u l=2u ng=1 $ mirror output
+xrpo vcps rpy vss vss sg13_lv_nmos w=2u l=1u ng=1 $ sinks the 5 uA load plus up to 3 uA of gate charge
+xrpl vcps pb vdd vdd sg13_lv_pmos w=25u l=2u ng=5 $ 5 uA standing load, five copies of xm3
+xrpc rpy vcps cap_cmim w=26u l=26u $ 1 pF Miller, loop near 2 MHz, below the line pole
+xrpdec vcps vdd cap_cmim w=36u l=36u $ 2 pF beside the driver's own, halves the step of each dumped gate
+xcpj vcps vcp vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, keeps the driver steps off T1C
+xrpoff rpy enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output off with en low
+
+* LOWER LINE REGULATOR
+* The line sits 0.38 V above vss at ff_hot and 0.6 V below vdd at ss_cold, so two matched PMOS
+* followers lift both inputs onto an NMOS pair, whose PMOS load lets the output reach vdd.
+xrnsa rna pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
+xrnfa vss vcnr rna vdd sg13_lv_pmos w=4u l=1u ng=1 $ lifts the replica level
+xrnsb rnb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
+xrnfb vss vcns rnb vdd sg13_lv_pmos w=4u l=1u ng=1 $ lifts the line, matched to xrnfa
+xrnt rnt nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA tail, copy of xm1
+xrna rny rna rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the replica
+xrnb rnd rnb rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the line
+xrnm rnd rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror diode
+xrnn rny rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror output
+xrno vcns rny vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ sources the 3 uA load plus the gate charge
+xrnl vcns nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA standing load, three copies of xm1
+xrnc rny vcns cap_cmim w=26u l=26u $ 1 pF Miller
+xrndec vcns vss cap_cmim w=36u l=36u $ 2 pF beside the driver's own
+xcnj vcns vcn vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, keeps the driver steps off T2C
+xrnoff rny en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output off with en low
+
+* LINES OFF
 xcpoff vcp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ vcp to vdd with en low
 xcpsoff vcps en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ vcps to vdd with en low
 xcnoff vcn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vcn to vss with en low
 xcnsoff vcns enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vcns to vss with en low
-
-* DRIVER RAILS
-* The cascode-gate drivers dump gate charge into vcps and draw it from vcns at twice the output
-* frequency, up to 3 uA. A replica line would move with frequency, so each rail is a source
-* follower matched to a replica chain that carries the same level as vcp or vcn.
-xfpres vdd rfp vss rppd w=0.5u l=400u b=0 $ V_SD of T1, as xcpres
-xfpr vcpr vcpr rfp vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ T1C replica, vcpr sits at the vcp level
-xfpf vfg vfg vcpr vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ follower replica at 1 uA
-xfpsink vfg nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
-xfpmain vss vfg vcps vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ ten follower replicas, sinks the dumped charge
-xfpload vcps pb vdd vdd sg13_lv_pmos w=50u l=2u ng=10 $ 10 uA, ten copies of xm3
-xfpoff vfg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ follower off with en low
-xfnp vgn pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
-xfnf vgn vgn vcnr vss sg13_lv_nmos w=1u l=0.5u ng=1 $ follower replica at 1 uA
-xfnr vcnr vcnr rfn vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ T2C replica, vcnr sits at the vcn level
-xfnres rfn vss vss rppd w=0.5u l=400u b=0 $ V_DS of T2, as xcnres
-xfnmain vdd vgn vcns vss sg13_lv_nmos w=10u l=0.5u ng=10 $ ten follower replicas, sources the gate charge
-xfnload vcns nb vss vss sg13_lv_nmos w=28u l=2u ng=10 $ 10 uA, ten copies of xm1
-xfnoff vgn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ follower off with en low
 
 * WIRE LOAD
 xwcp vcp vss cparasitic c=20f
