@@ -3,10 +3,15 @@ trim array capacitance on the ramp at codes 0, 16 and 31
 * SUPPLIES AND BIAS LINES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcps vcps 0 {vdd-0.55}
-vcns vcns 0 0.5
 ven en_src 0 {vdd}
 ren en_src en 1k
+xbias en vcp vcn vcps vcns ib_n1 ib_n2 ib_p1 ib_p2 ib_hi ib_lo vdd vss bias
+vln1 vdd ib_n1 0
+vln2 vdd ib_n2 0
+vlp1 vdd ib_p1 0
+vlp2 vdd ib_p2 0
+vlhi vdd ib_hi 0
+vllo vdd ib_lo 0
 vpres vpre_src 0 0.45
 rpre vpre_src vpre 9k
 * comparator pair source and drain levels
@@ -17,11 +22,11 @@ vpair pair 0 0.3
 * diode-connected copies of T1 and T2 with their cascodes, each at 18 uA
 * A 0.2 V shift in each diode connection keeps the cascode saturated, as V_A and V_B do in the vic.
 xt1 x1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8
-xt1c d1 vcps x1 vdd sg13_lv_pmos w=48u l=0.5u ng=8
+xt1c d1 vcp x1 vdd sg13_lv_pmos w=48u l=0.5u ng=8
 vshift1 gp d1 0.2
 iref1 d1 vss 18u
 xt2 x2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4
-xt2c d2 vcns x2 vss sg13_lv_nmos w=16u l=0.5u ng=4
+xt2c d2 vcn x2 vss sg13_lv_nmos w=16u l=0.5u ng=4
 vshift2 d2 gn 0.2
 iref2 vdd d2 18u
 

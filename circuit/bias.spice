@@ -71,7 +71,7 @@ xrna rny rna rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the replica
 xrnb rnd rnb rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the line
 xrnm rnd rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror diode
 xrnn rny rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror output
-xrno vcns rny vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ sources the 3 uA load plus the gate charge
+xrno vcns rny vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ wide, so it sources the 3 uA load plus the gate charge with rny above the pair source at ss_cold
 xrnl vcns nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA standing load, three copies of xm1
 xrnc rny vcns cap_cmim w=26u l=26u $ 1 pF Miller
 xrndec vcns vss cap_cmim w=36u l=36u $ 2 pF beside the driver's own
