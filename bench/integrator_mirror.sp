@@ -58,6 +58,10 @@ xmid vcp vcn vcps vcns en vpre vdd vss mirror_case vd=0.5
 xtop vcp vcn vcps vcns en vpre vdd vss mirror_case vd=0.9
 .ic v(xlow.rup)=0.25 v(xmid.rup)=0.25 v(xtop.rup)=0.25
 .ic v(xlow.rdn)=0.5 v(xmid.rdn)=0.5 v(xtop.rdn)=0.5
+* the off bottom plates of the falling ramps start where a running ramp leaves them at VH
+.ic v(xlow.xcdn.b0)=0.2 v(xlow.xcdn.b1)=0.2 v(xlow.xcdn.b2)=0.2 v(xlow.xcdn.b3)=0.2
+.ic v(xmid.xcdn.b0)=0.2 v(xmid.xcdn.b1)=0.2 v(xmid.xcdn.b2)=0.2 v(xmid.xcdn.b3)=0.2
+.ic v(xtop.xcdn.b0)=0.2 v(xtop.xcdn.b1)=0.2 v(xtop.xcdn.b2)=0.2 v(xtop.xcdn.b3)=0.2
 
 .control
 set num_threads=1
