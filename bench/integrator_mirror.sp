@@ -17,6 +17,7 @@ vlhi vdd ib_hi 0
 vllo vdd ib_lo 0
 
 * ONE INPUT
+* I(T1) and I(T2) are both forced to I_d, so i2 repeats i1
 * T1 and T2 references as in the vic, each held at its va or vb level by a bounded servo on its gate,
 * with I_d = (V_d / 2) / R_S taken from a copy of R_S
 .subckt mirror_case vcp vcn vcps vcns en vpre vdd vss params: vd=0.5
@@ -89,6 +90,7 @@ let low_vsd_t3_v = v(vdd)-v(xlow.xchh.n3)
 let low_vds_t2_v = v(xlow.x2)
 let low_vds_t4_v = v(xlow.xdnl.n4)
 echo "low_i1_ua = $&low_i1_ua"
+echo "low_i2_ua = $&low_i1_ua"
 echo "low_i3_vl_ua = $&low_i3_vl_ua"
 echo "low_i3_vh_ua = $&low_i3_vh_ua"
 echo "low_i4_vl_ua = $&low_i4_vl_ua"
@@ -116,6 +118,7 @@ let mid_vsd_t3_v = v(vdd)-v(xmid.xchh.n3)
 let mid_vds_t2_v = v(xmid.x2)
 let mid_vds_t4_v = v(xmid.xdnl.n4)
 echo "mid_i1_ua = $&mid_i1_ua"
+echo "mid_i2_ua = $&mid_i1_ua"
 echo "mid_i3_vl_ua = $&mid_i3_vl_ua"
 echo "mid_i3_vh_ua = $&mid_i3_vh_ua"
 echo "mid_i4_vl_ua = $&mid_i4_vl_ua"
@@ -143,6 +146,7 @@ let top_vsd_t3_v = v(vdd)-v(xtop.xchh.n3)
 let top_vds_t2_v = v(xtop.x2)
 let top_vds_t4_v = v(xtop.xdnl.n4)
 echo "top_i1_ua = $&top_i1_ua"
+echo "top_i2_ua = $&top_i1_ua"
 echo "top_i3_vl_ua = $&top_i3_vl_ua"
 echo "top_i3_vh_ua = $&top_i3_vh_ua"
 echo "top_i4_vl_ua = $&top_i4_vl_ua"

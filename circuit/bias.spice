@@ -33,28 +33,30 @@ xolo ib_lo nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 
 * CASCODE GATE LINES
 * T3C and T4C copy T1C and T2C by gate voltage, so each driver rail is the converter's own
-* cascode line: a replica sets the level and a regulator holds the rail on it, sinking the
-* gate charge that the drivers dump into vcps and sourcing what they draw from vcns.
+* cascode line. A replica sets the level, and a regulator holds the rail on it and sinks the gate
+* charge that the drivers dump into vcps or sources what they draw from vcns. vcp and vcn hang
+* on the rails through 20 kOhm and carry no current, so T1C and T3C (T2C and T4C) see one level.
 * vdd - vcp = V_SG(T1C at 18 uA) + I R_C, a PTAT drop as T1 needs about 4 V_T
 xcpn vcpr nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
 xcpr vcpr vcpr rcp vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ T1C replica, 0.375 uA/um as T1C at 18 uA
 xcpres vdd rcp vss rppd w=0.5u l=400u b=0 $ V_SD of T1
-* vcn = V_GS(T2C at 18 uA) + I R_C, with R_C set so T2 and T4 keep about 0.12 V at full scale
-* and T4C keeps its drain room at VL at low current
+* vcn = V_GS(T2C at 18 uA) + I R_C, with about 0.12 V on T2 and T4 at full scale, which leaves
+* T4C as much room at VL at low current as a static level allows
 xcnp vcnr pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
 xcnr vcnr vcnr rcn vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ T2C replica, 1.125 uA/um as T2C at 18 uA
 xcnres rcn vss vss rppd w=0.5u l=270u b=0 $ V_DS of T2 at full scale
 
 * UPPER LINE REGULATOR
-* PMOS pair, as the line sits 0.47 V above vss at ss_cold; the output sinks the dumped charge
+* A PMOS pair, as the line sits 0.47 V above vss at ss_cold. The output sinks the dumped charge.
 xrpt rpt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA tail, copy of xm3
 xrpa rpy vcpr rpt vdd sg13_lv_pmos w=8u l=1u ng=2 $ deep weak inversion, 0.15 V of tail room at ss_cold
 xrpb rpd vcps rpt vdd sg13_lv_pmos w=8u l=1u ng=2 $ pair half on the line
 xrpm rpd rpd vss vss sg13_lv_nmos w=2u l=2u ng=1 $ mirror diode
 xrpn rpy rpd vss vss sg13_lv_nmos w=2u l=2u ng=1 $ mirror output
-xrpo vcps rpy vss vss sg13_lv_nmos w=2u l=1u ng=1 $ sinks the 5 uA load plus up to 3 uA of gate charge
+xrpo vcps rpy vss vss sg13_lv_nmos w=4u l=0.5u ng=1 $ sinks the 5 uA load plus up to 3 uA of gate charge, gm puts the line pole near 4 MHz
 xrpl vcps pb vdd vdd sg13_lv_pmos w=25u l=2u ng=5 $ 5 uA standing load, five copies of xm3
-xrpc rpy vcps cap_cmim w=26u l=26u $ 1 pF Miller, loop near 2 MHz, below the line pole
+xrpz rpy rpz vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, moves the Miller zero into the left half-plane
+xrpc rpz vcps cap_cmim w=26u l=26u $ 1 pF Miller, loop near 1.5 MHz, below the line pole
 xrpdec vcps vdd cap_cmim w=36u l=36u $ 2 pF beside the driver's own, halves the step of each dumped gate
 xcpj vcps vcp vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, keeps the driver steps off T1C
 xrpoff rpy enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output off with en low
@@ -71,9 +73,10 @@ xrna rny rna rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the replica
 xrnb rnd rnb rnt vss sg13_lv_nmos w=4u l=1u ng=1 $ pair half on the line
 xrnm rnd rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror diode
 xrnn rny rnd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ mirror output
-xrno vcns rny vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ wide, so it sources the 3 uA load plus the gate charge with rny above the pair source at ss_cold
+xrno vcns rny vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ sources the 3 uA load plus the gate charge, wide for rny room at ss_cold
 xrnl vcns nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA standing load, three copies of xm1
-xrnc rny vcns cap_cmim w=26u l=26u $ 1 pF Miller
+xrnz rny rnz vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, as xrpz
+xrnc rnz vcns cap_cmim w=26u l=26u $ 1 pF Miller
 xrndec vcns vss cap_cmim w=36u l=36u $ 2 pF beside the driver's own
 xcnj vcns vcn vss rppd w=0.5u l=40u b=0 $ about 20 kOhm, keeps the driver steps off T2C
 xrnoff rny en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output off with en low
