@@ -40,11 +40,11 @@ xolo ib_lo nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 xcpn vcpr nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
 xcpr vcpr vcpr rcp vdd sg13_lv_pmos w=2.67u l=0.5u ng=1 $ T1C replica, 0.375 uA/um as T1C at 18 uA
 xcpres vdd rcp vss rppd w=0.5u l=400u b=0 $ V_SD of T1
-* vcn = V_GS(T2C at 18 uA) + I R_C, with about 0.12 V on T2 and T4 at full scale, which leaves
+* vcn = V_GS(T2C at 18 uA) + I R_C, with 0.11 V on T2 and T4 at full scale at tt, which leaves
 * T4C as much room at VL at low current as a static level allows
 xcnp vcnr pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA, copy of xm3
 xcnr vcnr vcnr rcn vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ T2C replica, 1.125 uA/um as T2C at 18 uA
-xcnres rcn vss vss rppd w=0.5u l=270u b=0 $ V_DS of T2 at full scale
+xcnres rcn vss vss rppd w=0.5u l=235u b=0 $ V_DS of T2 at full scale, traded against T4C's room at VL
 
 * UPPER LINE REGULATOR
 * A PMOS pair, as the line sits 0.47 V above vss at ss_cold. The output sinks the dumped charge.
