@@ -7,4 +7,7 @@ The driver rails are now regulated onto the converter's cascode lines (bias bloc
 - Fix: two matched PMOS followers lift the replica and the line onto an NMOS pair with a PMOS mirror, whose output reaches vdd. vcns now sits within 20 uV of the line level at every corner.
 - Failure at ss_cold: with the latch turning at 10 MHz, vcns fell 14 mV below its still level (`signoff sim signoff/makvic.toml bias_rails --corner ss_cold --samples 0`).
 - Cause: the 4u/0.5u output device needed its gate at the floor of the NMOS pair's output (0.58 V against 0.57 V) for the 3 uA standing load alone.
-- Fix: the output device is 16u/0.5u. The shift is now -3.3 mV at ss_cold and below 1 mV at tt and ff_hot.
+- Fix: the output device is 16u/0.5u. With the committed design the shift is -1.7 mV at ss_cold and below 1 mV at tt and ff_hot.
+- Failure in the loop: the upper regulator had 45.5, 47.6 and 42.2 degrees of phase margin at tt, ss_cold and ff_hot with the driver's 2 pF on the line. We broke the loop at the pair input on a copy of the bias netlist (1 GH to the line, 1 F to the ac source) and ran .ac by hand.
+- Cause: the 2u/1u output device left the line pole near the loop's crossover, and the Miller zero sat in the right half-plane.
+- Fix: a 4u/0.5u output device and 20 kOhm in series with each Miller capacitor. The same run now gives 66, 67 and 65 degrees at 1.5, 1.2 and 1.9 MHz for the upper line, and 62, 74 and 62 degrees for the lower line.
