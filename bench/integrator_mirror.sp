@@ -17,9 +17,8 @@ vlhi vdd ib_hi 0
 vllo vdd ib_lo 0
 
 * ONE INPUT
-* I(T1) and I(T2) are both forced to I_d, so i2 repeats i1
 * T1 and T2 references as in the vic, each held at its va or vb level by a bounded servo on its gate,
-* with I_d = (V_d / 2) / R_S taken from a copy of R_S
+* with I_d = (V_d / 2) / R_S taken from a copy of R_S. Both carry I_d, so i2 repeats i1.
 .subckt mirror_case vcp vcn vcps vcns en vpre vdd vss params: vd=0.5
 vhalf half vss {vd/2}
 xrs half rsb vss rppd w=1u l=96u b=0
@@ -37,12 +36,12 @@ fid2 vdd vb vsense 1
 vvbt vbt vss {0.6-vd/4}
 bgn gn vss v={vdd/2+vdd/2*tanh(300*(v(vb)-v(vbt)))}
 cvb vb vss 100p
-* charging at VL and VH: g3c and g4d on, g3d at vdd, g4c at vss
+* charging at VL and VH, with g3c and g4d on the rails, g3d at vdd and g4c at vss
 xchl gp gn vcps vdd vss vcns rchl en vpre vdd vss integrator
 vchl rchl vss 0.275
 xchh gp gn vcps vdd vss vcns rchh en vpre vdd vss integrator
 vchh rchh vss 0.475
-* discharging at VL and VH: g3d and g4c on
+* discharging at VL and VH, with g3d and g4c on the rails
 xdnl gp gn vdd vcps vcns vss rdnl en vpre vdd vss integrator
 vdnl rdnl vss 0.275
 xdnh gp gn vdd vcps vcns vss rdnh en vpre vdd vss integrator
