@@ -19,17 +19,17 @@ xdlo ib_lo ib_lo vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 
 * CONVERTER WITH LOOP-BREAK PROBES
 * each probe is a 0 V source from the OTA output to the gate net and a current source into the gate net
-xcore en gp gn ga1 ga2 x1 x2 va vb m1 m2 vl vh vcp vcn vdd 0 vic_core
-xota1 x1 vinp gpo ib_n1 vdd 0 ota_n
-xaux1 m1 va ga1o ib_n2 vdd 0 ota_n
-xota2 x2 vinn gno ib_p1 vdd 0 ota_p
-xaux2 m2 vb ga2o ib_p2 vdd 0 ota_p
+xcore en gp gn gno ga1 ga2 x1 x2 va vb m1 m2 vl vh vcp vcn vdd 0 vic_core
+xota1 x1 vinp gpo ib_n2 vdd 0 ota_n
+xaux1 m1 va ga1o ib_n1 vdd 0 ota_n
+xota2 x2 vinn gnoo ib_p2 vdd 0 ota_p
+xaux2 m2 vb ga2o ib_p1 vdd 0 ota_p
 vprobe_mn gp gpo dc 0 ac 0
 iprobe_mn 0 gp dc 0 ac 0
 vprobe_an ga1 ga1o dc 0 ac 0
 iprobe_an 0 ga1 dc 0 ac 0
-vprobe_mp gn gno dc 0 ac 0
-iprobe_mp 0 gn dc 0 ac 0
+vprobe_mp gno gnoo dc 0 ac 0
+iprobe_mp 0 gno dc 0 ac 0
 vprobe_ap ga2 ga2o dc 0 ac 0
 iprobe_ap 0 ga2 dc 0 ac 0
 
@@ -56,6 +56,10 @@ set pm_mn = 180
 set pm_an = 180
 set pm_mp = 180
 set pm_ap = 180
+set miss_mn = 0
+set miss_an = 0
+set miss_mp = 0
+set miss_ap = 0
 foreach n 1 2 3
   if $n = 1
     set input = "0p05"
@@ -97,7 +101,7 @@ foreach n 1 2 3
     end
     if $m = 3
       set loop = mp
-      set gate = gn
+      set gate = gno
       set label = main_p
     end
     if $m = 4
@@ -121,24 +125,46 @@ foreach n 1 2 3
     let gph = cph(loopgain)*180/pi
     let npts = length(gdb)
     let k = 1
+    let ncross = 0
+    let ndown = 0
     let fc = 0
-    let pm = -180
+    let pm = 0
+    let fc2 = 0
+    let ph2 = 0
     while k < npts
-      if gdb[k-1] >= 0
-        if gdb[k] < 0
-          let frac = gdb[k-1]/(gdb[k-1] - gdb[k])
-          let fc = exp(ln(real(frequency[k-1])) + frac*(ln(real(frequency[k])) - ln(real(frequency[k-1]))))
-          let pm = 180 + gph[k-1] + frac*(gph[k] - gph[k-1])
-          let k = npts
+      if (gdb[k-1] >= 0 and gdb[k] < 0) or (gdb[k-1] < 0 and gdb[k] >= 0)
+        let frac = gdb[k-1]/(gdb[k-1] - gdb[k])
+        let fx = exp(ln(real(frequency[k-1])) + frac*(ln(real(frequency[k])) - ln(real(frequency[k-1]))))
+        let px = 180 + gph[k-1] + frac*(gph[k] - gph[k-1])
+        if ndown = 0 and gdb[k] < 0
+          let fc = fx
+          let pm = px
+          let ndown = 1
+        else
+          let fc2 = fx
+          let ph2 = px
         end
+        let ncross = ncross + 1
       end
       let k = k + 1
     end
-    let fcmhz = fc/1e6
     let dcgain = gdb[0]
-    echo "fc_{$label}_{$input}_mhz = $&fcmhz"
-    echo "pm_{$label}_{$input}_deg = $&pm"
     echo "dc_gain_{$label}_{$input}_db = $&dcgain"
+    echo "crossings_{$label}_{$input} = $&ncross"
+    if ndown = 0
+      echo "no crossover in {$label} at {$input}, loop gain $&dcgain dB, no margin printed"
+      set miss_$loop = 1
+      let pm = 1000
+    else
+      let fcmhz = fc/1e6
+      echo "fc_{$label}_{$input}_mhz = $&fcmhz"
+      echo "pm_{$label}_{$input}_deg = $&pm"
+      if ncross > 1
+        let fc2mhz = fc2/1e6
+        echo "fc2_{$label}_{$input}_mhz = $&fc2mhz"
+        echo "pm2_{$label}_{$input}_deg = $&ph2"
+      end
+    end
     if $m = 1
       if pm < $pm_mn
         set pm_mn = "$&pm"
@@ -161,9 +187,18 @@ foreach n 1 2 3
     end
   end
 end
-echo "pm_main_n_deg = $pm_mn"
-echo "pm_aux_n_deg = $pm_an"
-echo "pm_main_p_deg = $pm_mp"
-echo "pm_aux_p_deg = $pm_ap"
+* a loop without a crossover at one input gets no lowest margin, so its row has no value
+if $miss_mn = 0
+  echo "pm_main_n_deg = $pm_mn"
+end
+if $miss_an = 0
+  echo "pm_aux_n_deg = $pm_an"
+end
+if $miss_mp = 0
+  echo "pm_main_p_deg = $pm_mp"
+end
+if $miss_ap = 0
+  echo "pm_aux_p_deg = $pm_ap"
+end
 .endc
 .end

@@ -1,29 +1,35 @@
 .subckt ota_n inp inn out ib vdd vss
 
 * BIAS
-xpref ib ib vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 $ diode for the 1 uA from bias, gm/ID 16
-xpnb nbias ib vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 $ 1 uA copy into the tail reference
-xnnb nbias nbias vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ tail reference, gm/ID 20
-xncb pcasc nbias vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA sink of the cascode gate line
-xpcr pcasc pcasc pcr vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ replica of the cascodes at 0.2 uA/um
-xrcb vdd pcr vss rppd w=0.5u l=192u b=0 $ 0.1 V of V_SD for the folding sources, out reaches vdd - 0.2 V
+* The OTA runs at a third of ib, so its gm stays near 4 uS on 1 uA (main loop) and 12 uS on
+* 3 uA (attenuator loop), as the nulling resistors of vic_core require.
+xref ib ib vdd vdd sg13_lv_pmos w=50u l=2u ng=10 $ diode for the bias sink, weak inversion
+xpt nt ib vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ a fifth of ib into the tail diode
+xnt nt nt vss vss sg13_lv_nmos w=1u l=4u ng=1 $ tail diode
+* The cascode diodes run at 5 and 16 times the density of their cascodes, which leaves about 3 V_T
+* on the folding sources and about 0.15 V on the load mirror at every temperature.
+xpcs pc nt vss vss sg13_lv_nmos w=1u l=4u ng=1 $ a fifth of ib into the PMOS cascode diode
+xpcr pc pc vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 $ ratio diode for the PMOS cascode gates
+xpnc nc ib vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ a fifth of ib into the NMOS cascode diode
+xncr nc nc vss vss sg13_lv_nmos w=1u l=3u ng=1 $ ratio diode for the NMOS cascode gates
 
 * INPUT PAIR
-* gm 5 uS at 0.33 uA, low enough that the Miller loops in vic_core keep their nulling zero below one
-xtail tail nbias vss vss sg13_lv_nmos w=0.93u l=2u ng=1 $ 0.33 uA, a third of the reference
-xinp fa inp tail vss sg13_lv_nmos w=10u l=1u ng=2 $ 0.017 uA/um, deep weak inversion down to 0.55 V input
-xinn fb inn tail vss sg13_lv_nmos w=10u l=1u ng=2 $ matched to xinp
+xtail tail nt vss vss sg13_lv_nmos w=1.67u l=4u ng=1 $ a third of ib
+xinp fa inp tail vss sg13_lv_nmos w=16u l=2u ng=4 $ 32 um2 for 1 mV of pair offset, weak inversion
+xinn fb inn tail vss sg13_lv_nmos w=16u l=2u ng=4 $ matched to xinp
 
 * FOLDED CASCODE
-xsa fa ib vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1 $ 0.68 uA, twice the tail for full slew both ways
-xsb fb ib vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1 $ matched to xsa
-xca da pcasc fa vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 $ 0.5 uA at 0.2 uA/um, weak inversion for swing
-xcb out pcasc fb vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 $ matched to xca
-* cascoded load, out never goes below 0.55 V in the vic
-xna da da dm vss sg13_lv_nmos w=1.4u l=1u ng=1 $ load cascode diode, 0.36 uA/um
-xnb out da om vss sg13_lv_nmos w=1.4u l=1u ng=1 $ matched to xna
-xma dm dm vss vss sg13_lv_nmos w=1.4u l=2u ng=1 $ load mirror
-xmb om dm vss vss sg13_lv_nmos w=1.4u l=2u ng=1 $ matched to xma
+xsa fa ib vdd vdd sg13_lv_pmos w=32u l=4u ng=8 $ about the tail current, 128 um2 for matching
+xsb fb ib vdd vdd sg13_lv_pmos w=32u l=4u ng=8 $ matched to xsa
+xca da pc fa vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion, V_SD,sat near 3 V_T
+xcb out pc fb vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matched to xca
+
+* LOAD
+* cascoded, as the NMOS output resistance is poor without, and small, as its pole is in the loops
+xnac da nc na vss sg13_lv_nmos w=4u l=1u ng=1 $ load cascode
+xnbc out nc nb vss sg13_lv_nmos w=4u l=1u ng=1 $ matched to xnac
+xna na da vss vss sg13_lv_nmos w=2u l=2u ng=1 $ load mirror
+xnb nb da vss vss sg13_lv_nmos w=2u l=2u ng=1 $ matched to xna
 
 xwout out vss cparasitic c=20f
 .ends ota_n

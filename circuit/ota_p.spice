@@ -1,16 +1,32 @@
 .subckt ota_p inp inn out ib vdd vss
 
+* BIAS
+* The OTA runs at a third of ib, so its gm stays near 4 uS on 1 uA (main loop) and 12 uS on
+* 3 uA (attenuator loop), as the nulling resistors of vic_core require.
+xref ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=3 $ diode for the bias sink
+xpn nf ib vdd vdd sg13_lv_pmos w=6u l=2u ng=1 $ a third of ib into the folding diode
+xnf nf nf vss vss sg13_lv_nmos w=8u l=8u ng=1 $ folding diode, equal to a folding sink
+* The cascode diode runs at 16 times the density of the cascodes, which leaves about 0.15 V on the
+* folding sinks, enough to saturate them in moderate inversion.
+xpnc nc ib vdd vdd sg13_lv_pmos w=3u l=2u ng=1 $ a sixth of ib into the cascode diode
+xncr nc nc vss vss sg13_lv_nmos w=1.25u l=2u ng=1 $ ratio diode for the cascode gates
+
 * INPUT PAIR
-* gm 5 uS at 0.33 uA, low enough that the Miller loops in vic_core keep their nulling zero below one
-xpref ib ib vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 $ diode for the 1 uA from bias, gm/ID 16
-xtail tail ib vdd vdd sg13_lv_pmos w=0.83u l=1u ng=1 $ 0.33 uA, a third of xpref
-xinp da inp tail tail sg13_lv_pmos w=10u l=1u ng=2 $ 0.017 uA/um, deep weak inversion for tail room at 0.6 V input
-xinn out inn tail tail sg13_lv_pmos w=10u l=1u ng=2 $ matched to xinp
+* weak inversion keeps V_SG near 0.4 V, so the tail has room with the inputs at 0.59 V at ss_cold
+xtail tail ib vdd vdd sg13_lv_pmos w=6u l=2u ng=1 $ a third of ib
+xinp fa inp tail tail sg13_lv_pmos w=32u l=1u ng=8 $ 32 um2 for 0.55 mV of pair offset
+xinn fb inn tail tail sg13_lv_pmos w=32u l=1u ng=8 $ matched to xinp
+
+* FOLDED CASCODE
+xfa fa nf vss vss sg13_lv_nmos w=8u l=8u ng=1 $ equal to the tail, 64 um2 in moderate inversion
+xfb fb nf vss vss sg13_lv_nmos w=8u l=8u ng=1 $ matched to xfa
+xca da nc fa vss sg13_lv_nmos w=20u l=2u ng=4 $ weak inversion, V_DS,sat near 3 V_T
+xcb out nc fb vss sg13_lv_nmos w=20u l=2u ng=4 $ matched to xca
 
 * LOAD
-* a plain mirror lets out reach 0.1 V, where T2 sits at 1 uA at ff_hot
-xma da da vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ load mirror, short for a mirror pole above 20 MHz
-xmb out da vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ matched to xma
+* a plain PMOS mirror, whose output resistance holds without a cascode, lets out reach vdd - 0.15 V
+xpa da da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ load mirror, small as its pole is in the loops
+xpb out da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ matched to xpa
 
 xwout out vss cparasitic c=20f
 .ends ota_p

@@ -1,7 +1,7 @@
 .subckt vic vinp vinn en gp gn iwl iwh vcp vcn ib_n1 ib_n2 ib_p1 ib_p2 vdd vss
-xcore en gp gn ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss vic_core
-xota1 x1 vinp gp ib_n1 vdd vss ota_n
-xaux1 m1 va ga1 ib_n2 vdd vss ota_n
-xota2 x2 vinn gn ib_p1 vdd vss ota_p
-xaux2 m2 vb ga2 ib_p2 vdd vss ota_p
+xcore en gp gn gno ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss vic_core
+xota1 x1 vinp gp ib_n2 vdd vss ota_n
+xaux1 m1 va ga1 ib_n1 vdd vss ota_n
+xota2 x2 vinn gno ib_p2 vdd vss ota_p
+xaux2 m2 vb ga2 ib_p1 vdd vss ota_p
 .ends vic

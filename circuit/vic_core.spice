@@ -1,4 +1,4 @@
-.subckt vic_core en gp gn ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss
+.subckt vic_core en gp gn gno ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss
 
 * UPPER SIDE
 xt1 nt1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 $ 0.375 uA/um at 18 uA, gm/ID 17, copied by T3
@@ -8,6 +8,13 @@ xrs va vb vss rppd w=1u l=96u b=0 $ R_S 25 kOhm, I_d = V_d / (2 R_S)
 * LOWER SIDE
 xt2c vb vcn nt2 vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 1.1 uA/um at 18 uA, copied by T4C
 xt2 nt2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4 $ gm/ID 17 at 18 uA, copied by T4
+
+* GATE FOLLOWER
+* gn sits at 65 mV for 1 uA at ff_hot, where no OTA output keeps its gain, so OTA2 drives gno
+* and an NMOS follower shifts it down by about 0.2 to 0.4 V
+xfol vdd gno gn vss sg13_lv_nmos w=1u l=8u ng=1 $ narrow, V_GS above the 0.18 V floor of OTA2 at ff_hot
+xfsink gn vcn fsink vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
+xrfsink fsink vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
 
 * UPPER ATTENUATOR
 * x1 = 2 va - v12, so x1 follows vinp and va = (vinp + v12) / 2
@@ -21,7 +28,7 @@ xkb1 x1 vcn kb1 vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica i
 xrkb1 kb1 vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
 
 * LOWER ATTENUATOR
-xta2 x2 ga2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 0.27 uA/um at 4.25 uA, weak inversion at 0.15 V of V_DS
+xta2 x2 ga2 vss vss sg13_lv_nmos w=2u l=1u ng=1 $ narrow, so ga2 stays above the 0.18 V floor of OTA2 at ff_hot
 xr4 x2 m2 vss rppd w=0.5u l=192u b=0 $ R4 100 kOhm
 xr3 m2 v12 vss rppd w=0.5u l=192u b=0 $ R3, matched to R4
 * a constant 2 uA beside the divider current keeps the gm of T_A2 within 2:1 over the input range
@@ -35,12 +42,12 @@ xrkb2 vdd kb2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
 * whatever the gm of T1 or T2, and the attenuator loops run about five times faster
 xrz1 gp z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z below 1
 xcm1 z1 va cap_cmim w=23u l=23u $ 0.8 pF, main loop at 1.5 MHz with the 5 uS OTA
-xrz2 gn z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
+xrz2 gno z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
 xcm2 z2 vb cap_cmim w=23u l=23u $ lower main loop
 xrza1 ga1 za1 vss rppd w=1u l=160u b=0 $ nulling resistor of the upper attenuator loop
-xcma1 za1 x1 cap_cmim w=7.5u l=7.5u $ 85 fF, attenuator loop near 7 MHz, five times the main loop
+xcma1 za1 x1 cap_cmim w=15u l=15u $ 85 fF, attenuator loop near 7 MHz, five times the main loop
 xrza2 ga2 za2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower attenuator loop
-xcma2 za2 x2 cap_cmim w=7.5u l=7.5u $ lower attenuator loop
+xcma2 za2 x2 cap_cmim w=15u l=15u $ lower attenuator loop
 
 * WINDOW COPIES
 xwl iwl gp vdd vdd sg13_lv_pmos w=0.56u l=1u ng=1 $ 1:86 copy of T1 into the VL tap
@@ -52,6 +59,7 @@ xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 xgpoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ T1, T3 and the copy off with en low
 xga1off ga1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ T_A1 off with en low
 xgnoff gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ T2, T4 and the copy off with en low
+xgnooff gno enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ follower off with en low
 xga2off ga2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ T_A2 off with en low
 
 * WIRE LOAD
