@@ -1,0 +1,88 @@
+start-up of the converter and its bias from an enable edge
+.include circuit/vic.spice
+.param vcm=0.6 vd=0.5
+
+* SUPPLY AND ENABLE
+vvdd vdd 0 {vdd}
+vens ens 0 pulse(0 {vdd} 0.2u 100p 100p 1 2)
+ren ens en 1k
+
+* INPUTS
+vinps vinps 0 {vcm+vd/2}
+rinp vinps vinp 10k
+vinns vinns 0 {vcm-vd/2}
+rinn vinns vinn 10k
+
+* BIAS WITH ITS COMPARATOR LOADS
+xbias en vcp vcn vcps vcns ib_n1 ib_n2 ib_p1 ib_p2 ib_hi ib_lo vdd 0 bias
+xdhi ib_hi ib_hi vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xdlo ib_lo ib_lo vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+
+* CONVERTER WITH INTEGRATOR AND WINDOW LOADS
+xvic vinp vinn en gp gn vl vh vcp vcn ib_n1 ib_n2 ib_p1 ib_p2 vdd 0 vic
+xint gp gn vcps vdd 0 vcns ramp en vpre vdd 0 integrator
+vramps ramps 0 0.375
+rramp ramps ramp 1k
+vrefs vrefs 0 0.5
+rref vrefs vref 1k
+xwindow vref vh vl vpre 0 window_ref
+
+* T1 AND T2 SENSES
+* 1:8 copies of T1 and T2 tell when each side starts to conduct
+xs1 s1 gp vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+vs1 s1 0 0.6
+xs2 s2 gn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+vs2 vdd s2 0
+
+.control
+set num_threads=1
+save v(xvic.va) v(xvic.vb) i(vs1) i(vs2) v(en)
+foreach vdv 0.05 0.5 0.9
+  if $vdv = 0.05
+    set input = "0p05"
+  end
+  if $vdv = 0.5
+    set input = "0p5"
+  end
+  if $vdv = 0.9
+    set input = "0p9"
+  end
+  alter vinps dc = 0.6 + $vdv/2
+  alter vinns dc = 0.6 - $vdv/2
+  tran 2n 3u
+  let ve = 2*(v(xvic.va) - v(xvic.vb))
+  let i1 = i(vs1)
+  let i2 = i(vs2)
+  let npts = length(ve)
+  let vfin = ve[npts-1]
+  let i1fin = i1[npts-1]
+  let i2fin = i2[npts-1]
+  let k = 0
+  let tset = 0
+  let t1 = 0
+  let t2 = 0
+  while k < npts
+    if abs(ve[k] - vfin) > 0.01*vfin
+      let tset = time[k]
+    end
+    if t1 = 0 and i1[k] > 0.1*i1fin
+      let t1 = time[k]
+    end
+    if t2 = 0 and i2[k] > 0.1*i2fin
+      let t2 = time[k]
+    end
+    let k = k + 1
+  end
+  let tset_us = (tset - 0.2u)*1e6
+  let t1_us = (t1 - 0.2u)*1e6
+  let t2_us = (t2 - 0.2u)*1e6
+  let lead_ns = (t2 - t1)*1e9
+  let vfin_mv = vfin*1000
+  echo "t_settle_{$input}_us = $&tset_us"
+  echo "t_t1_{$input}_us = $&t1_us"
+  echo "t_t2_{$input}_us = $&t2_us"
+  echo "t2_after_t1_{$input}_ns = $&lead_ns"
+  echo "v_final_{$input}_mv = $&vfin_mv"
+end
+.endc
+.end
