@@ -15,8 +15,8 @@ xncr nc nc vss vss sg13_lv_nmos w=0.7u l=3u ng=1 $ ratio diode for the NMOS casc
 
 * INPUT PAIR
 xtail tail nt vss vss sg13_lv_nmos w=1.67u l=4u ng=1 $ a third of ib
-xinp fa inp tail vss sg13_lv_nmos w=16u l=3u ng=4 $ 48 um2 for 0.8 mV of pair offset, weak inversion
-xinn fb inn tail vss sg13_lv_nmos w=16u l=3u ng=4 $ matched to xinp
+xinp fa inp tail vss sg13_lv_nmos w=24u l=4u ng=6 $ 96 um2 for 0.56 mV of pair offset, weak inversion
+xinn fb inn tail vss sg13_lv_nmos w=24u l=4u ng=6 $ matched to xinp
 
 * FOLDED CASCODE
 xsa fa ib vdd vdd sg13_lv_pmos w=32u l=4u ng=8 $ about the tail current, 128 um2 for matching
@@ -28,8 +28,8 @@ xcb out pc fb vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matched to xca
 * cascoded, as the NMOS output resistance is poor without, and small, as its pole is in the loops
 xnac da nc na vss sg13_lv_nmos w=4u l=1u ng=1 $ load cascode
 xnbc out nc nb vss sg13_lv_nmos w=4u l=1u ng=1 $ matched to xnac
-xna na da vss vss sg13_lv_nmos w=2u l=6u ng=1 $ load mirror, 12 um2 in moderate inversion
-xnb nb da vss vss sg13_lv_nmos w=2u l=6u ng=1 $ matched to xna
+xna na da vss vss sg13_lv_nmos w=2u l=12u ng=1 $ load mirror, 24 um2 in strong inversion
+xnb nb da vss vss sg13_lv_nmos w=2u l=12u ng=1 $ matched to xna
 
 xwout out vss cparasitic c=20f
 .ends ota_n

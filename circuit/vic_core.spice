@@ -41,13 +41,13 @@ xrkb2 vdd kb2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
 * Miller RC from each gate to the node that its transistor drives, so the loop speed is 2 gm/C_M
 * whatever the gm of T1 or T2, and the attenuator loops run about five times faster
 xrz1 gp z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z below 1
-xcm1 z1 va cap_cmim w=26u l=26u $ 0.8 pF, main loop at 1.5 MHz with the 5 uS OTA
+xcm1 z1 va cap_cmim w=30u l=30u $ 0.8 pF, main loop at 1.5 MHz with the 5 uS OTA
 xrz2 gno z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
-xcm2 z2 vb cap_cmim w=26u l=26u $ lower main loop
-xrza1 ga1 za1 vss rppd w=1u l=200u b=0 $ nulling resistor of the upper attenuator loop
-xcma1 za1 x1 cap_cmim w=17u l=17u $ 85 fF, attenuator loop near 7 MHz, five times the main loop
-xrza2 ga2 za2 vss rppd w=1u l=200u b=0 $ nulling resistor of the lower attenuator loop
-xcma2 za2 x2 cap_cmim w=17u l=17u $ lower attenuator loop
+xcm2 z2 vb cap_cmim w=28u l=28u $ lower main loop
+xrza1 ga1 za1 vss rppd w=1u l=240u b=0 $ nulling resistor of the upper attenuator loop
+xcma1 za1 x1 cap_cmim w=22u l=22u $ 85 fF, attenuator loop near 7 MHz, five times the main loop
+xrza2 ga2 za2 vss rppd w=1u l=240u b=0 $ nulling resistor of the lower attenuator loop
+xcma2 za2 x2 cap_cmim w=19u l=19u $ lower attenuator loop
 
 * WINDOW COPIES
 xwl iwl gp vdd vdd sg13_lv_pmos w=0.56u l=1u ng=1 $ 1:86 copy of T1 into the VL tap
