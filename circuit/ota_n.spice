@@ -14,7 +14,7 @@ xpnc nc ib vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ a fifth of ib into the NMOS ca
 xncr nc nc vss vss sg13_lv_nmos w=0.7u l=3u ng=1 $ ratio diode for the NMOS cascode gates
 
 * INPUT PAIR
-xtail tail nt vss vss sg13_lv_nmos w=1.67u l=4u ng=1 $ a third of ib
+xtail tail nt vss vss sg13_lv_nmos w=2u l=4u ng=1 $ 0.4 ib, above the folding current so fb can collapse
 xinp fa inp tail vss sg13_lv_nmos w=24u l=4u ng=6 $ 96 um2 for 0.56 mV of pair offset, weak inversion
 xinn fb inn tail vss sg13_lv_nmos w=24u l=4u ng=6 $ matched to xinp
 
@@ -30,6 +30,11 @@ xnac da nc na vss sg13_lv_nmos w=4u l=1u ng=1 $ load cascode
 xnbc out nc nb vss sg13_lv_nmos w=4u l=1u ng=1 $ matched to xnac
 xna na da vss vss sg13_lv_nmos w=2u l=12u ng=1 $ load mirror, 24 um2 in strong inversion
 xnb nb da vss vss sg13_lv_nmos w=2u l=12u ng=1 $ matched to xna
+
+* SLEW BOOST
+* With inn far above inp the tail outruns its folding source and fb falls to the tail. The boost
+* then pulls out down to about fb + |V_T|, near the gate voltage T1 needs, and is off at balance.
+xbst vss fb out vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ off with fb above out in normal operation
 
 xwout out vss cparasitic c=20f
 .ends ota_n
