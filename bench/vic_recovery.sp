@@ -34,7 +34,7 @@ xwindow vref vh vl vpre 0 window_ref
 .control
 set num_threads=1
 save v(xvic.va) v(xvic.vb) v(xvic.x1) v(vinp)
-tran 2n 4u
+tran 5n 15u
 let ve = 2*(v(xvic.va) - v(xvic.vb))
 let npts = length(ve)
 let x1_start = v(xvic.x1)[0]

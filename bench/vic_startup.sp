@@ -49,7 +49,7 @@ foreach vdv 0.05 0.5 0.9
   end
   alter vinps dc = 0.6 + $vdv/2
   alter vinns dc = 0.6 - $vdv/2
-  tran 2n 3u
+  tran 5n 15u
   let ve = 2*(v(xvic.va) - v(xvic.vb))
   let i1 = i(vs1)
   let i2 = i(vs2)

@@ -1,13 +1,13 @@
 .subckt ota_n inp inn out ib vdd vss
 
 * BIAS
-* The OTA runs at a third of ib, so its gm stays near 4 uS on 1 uA (main loop) and 12 uS on
-* 3 uA (attenuator loop), as the nulling resistors of vic_core require.
+* The tail runs at 0.4 of ib, so gm stays near 5 uS on 1 uA (main loop) and 14 uS on 3 uA
+* (attenuator loop), as the nulling resistors of vic_core require.
 xref ib ib vdd vdd sg13_lv_pmos w=50u l=2u ng=10 $ diode for the bias sink, weak inversion
 xpt nt ib vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ a fifth of ib into the tail diode
 xnt nt nt vss vss sg13_lv_nmos w=1u l=4u ng=1 $ tail diode
-* The cascode diodes run at 5 and 16 times the density of their cascodes, which leaves about 3 V_T
-* on the folding sources and about 0.15 V on the load mirror at every temperature.
+* The cascode diodes run at 5 and 16 times the density of their cascodes, which leaves about 2 V_T
+* on the folding sources and about 0.1 V on the load mirror at every temperature.
 xpcs pc nt vss vss sg13_lv_nmos w=1u l=4u ng=1 $ a fifth of ib into the PMOS cascode diode
 xpcr pc pc vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 $ ratio diode for the PMOS cascode gates
 xpnc nc ib vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ a fifth of ib into the NMOS cascode diode

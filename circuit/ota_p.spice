@@ -1,8 +1,8 @@
 .subckt ota_p inp inn out ib vdd vss
 
 * BIAS
-* The OTA runs at a third of ib, so its gm stays near 4 uS on 1 uA (main loop) and 12 uS on
-* 3 uA (attenuator loop), as the nulling resistors of vic_core require.
+* The tail runs at 0.4 of ib, so gm stays near 5 uS on 1 uA (main loop) and 14 uS on 3 uA
+* (attenuator loop), as the nulling resistors of vic_core require.
 xref ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=3 $ diode for the bias sink
 xpn nf ib vdd vdd sg13_lv_pmos w=6u l=2u ng=1 $ a third of ib into the folding diode
 xnf nf nf vss vss sg13_lv_nmos w=12u l=12u ng=1 $ folding diode, equal to a folding sink

@@ -42,7 +42,7 @@ xrkb2 vdd kb2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
 * whatever the gm of T1 or T2. Below the main crossover the attenuator loop also carries the main
 * loop gain and a phase near -180 degrees, so the attenuator loops cross two to four times higher.
 xrz1 gp z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z about 0.35
-xcm1 z1 va cap_cmim w=32u l=32u $ 1.55 pF, main loop at 0.2 to 0.9 MHz with the 4 uS OTA
+xcm1 z1 va cap_cmim w=32u l=32u $ 1.55 pF, main loop at 0.2 to 0.9 MHz with the 5 uS OTA
 xrz2 gno z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
 xcm2 z2 vb cap_cmim w=28u l=28u $ 1.18 pF, lower main loop at 0.3 to 1.1 MHz
 xrza1 ga1 za1 vss rppd w=1u l=240u b=0 $ 63 kOhm, above 1/gm of T_A1, gm(OTA) R / 2 about 0.4
