@@ -1,4 +1,4 @@
-MAKVIC channel start-up from enable at 0.05 and 0.5 V differential
+MAKVIC channel start-up from enable at 0.05, 0.5 and 0.9 V differential
 .include circuit/vic.spice
 .include circuit/channel.spice
 .include bench/fixture.spice
@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(en)
-foreach input 0.05 0.5
+foreach input 0.05 0.5 0.9
   alterparam vd = $input
   reset
   let stop = 2.1e-6 + 5/(1e7*$input)

@@ -14,7 +14,7 @@ xt2 nt2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4 $ gm/ID 17 at 18 uA, copied by T
 * and an NMOS follower shifts it down by about 0.2 to 0.4 V
 xfol vdd gno gn vss sg13_lv_nmos w=1u l=8u ng=1 $ narrow, V_GS above the 0.18 V floor of OTA2 at ff_hot
 xfsink gn vcn fsink vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
-xrfsink fsink vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
+xrfsink fsink vss vss rppd w=0.5u l=235u b=0 $ copy of the vcn replica resistor
 
 * UPPER ATTENUATOR
 * x1 = 2 va - v12, so x1 follows vinp and va = (vinp + v12) / 2
@@ -23,9 +23,9 @@ xr2 x1 m1 vss rppd w=0.5u l=192u b=0 $ R2 100 kOhm
 xr1 m1 v12 vss rppd w=0.5u l=192u b=0 $ R1, matched to R2
 * a constant 2 uA beside the divider current keeps the gm of T_A1 within 2:1 over the input range
 xka1 x1 vcn ka1 vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
-xrka1 ka1 vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
+xrka1 ka1 vss vss rppd w=0.5u l=235u b=0 $ copy of the vcn replica resistor
 xkb1 x1 vcn kb1 vss sg13_lv_nmos w=0.89u l=0.5u ng=1 $ copy of the vcn replica in bias, 1 uA
-xrkb1 kb1 vss vss rppd w=0.5u l=400u b=0 $ copy of the vcn replica resistor
+xrkb1 kb1 vss vss rppd w=0.5u l=235u b=0 $ copy of the vcn replica resistor
 
 * LOWER ATTENUATOR
 xta2 x2 ga2 vss vss sg13_lv_nmos w=2u l=1u ng=1 $ narrow, so ga2 stays above the 0.18 V floor of OTA2 at ff_hot
