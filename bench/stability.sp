@@ -19,7 +19,7 @@ xdlo ib_lo ib_lo vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 
 * CONVERTER WITH LOOP-BREAK PROBES
 * each probe is a 0 V source from the OTA output to the gate net and a current source into the gate net
-xcore en gp gn gno ga1 ga2 x1 x2 va vb m1 m2 vl vh vcp vcn vdd 0 vic_core
+xcore en vinp vinn gp gn gno ga1 ga2 x1 x2 va vb m1 m2 vl vh vcp vcn vdd 0 vic_core
 xota1 x1 vinp gpo ib_n2 vdd 0 ota_n
 xaux1 m1 va ga1o ib_n1 vdd 0 ota_n
 xota2 x2 vinn gnoo ib_p2 vdd 0 ota_p

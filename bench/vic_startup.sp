@@ -28,10 +28,12 @@ rref vrefs vref 1k
 xwindow vref vh vl vpre 0 window_ref
 
 * T1 AND T2 SENSES
-* 1:8 copies of T1 and T2 tell when each side starts to conduct
-xs1 s1 gp vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+* 1:8 copies of T1 and T2 with their cascodes tell when each side starts to conduct
+xs1 s1c gp vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+xs1c s1 vcp s1c vdd sg13_lv_pmos w=6u l=0.5u ng=1
 vs1 s1 0 0.6
-xs2 s2 gn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xs2 s2c gn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xs2c s2 vcn s2c 0 sg13_lv_nmos w=2u l=0.5u ng=1
 vs2 vdd s2 0
 
 .control

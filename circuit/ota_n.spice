@@ -35,6 +35,15 @@ xnb nb da vss vss sg13_lv_nmos w=2u l=12u ng=1 $ matched to xna
 * With inn far above inp the tail outruns its folding source and fb falls to the tail. The boost
 * then pulls out down to about fb + |V_T|, near the gate voltage T1 needs, and is off at balance.
 xbst vss fb out vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ off with fb above out in normal operation
+* The tail is only just above the folding current, so the output slews with 2 I_fold - I_tail,
+* about 50 nA at ss_cold. Two copies of ib add a bounded current once fa or fb collapses. An
+* unbounded boost made the main loop a relaxation oscillator.
+xsd ds ib vdd vdd sg13_lv_pmos w=30u l=2u ng=6 $ 0.6 ib for the pull-down
+xdet bd fb ds vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ off with fb near vdd at balance
+xbd bd bd vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror diode
+xbs out bd vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 1:1 sink on out
+xsu us ib vdd vdd sg13_lv_pmos w=30u l=2u ng=6 $ 0.6 ib for the pull-up
+xbu out fa us vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ off with fa near vdd at balance
 
 xwout out vss cparasitic c=20f
 .ends ota_n

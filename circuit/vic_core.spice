@@ -1,4 +1,4 @@
-.subckt vic_core en gp gn gno ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss
+.subckt vic_core en vinp vinn gp gn gno ga1 ga2 x1 x2 va vb m1 m2 iwl iwh vcp vcn vdd vss
 
 * UPPER SIDE
 xt1 nt1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 $ 0.375 uA/um at 18 uA, gm/ID 17, copied by T3
@@ -41,13 +41,13 @@ xrkb2 vdd kb2 vss rppd w=0.5u l=400u b=0 $ copy of the vcp replica resistor
 * Miller RC from each gate to the node that its transistor drives, so the loop speed is 2 gm/C_M
 * whatever the gm of T1 or T2. Below the main crossover the attenuator loop also carries the main
 * loop gain and a phase near -180 degrees, so the attenuator loops cross two to four times higher.
-xrz1 gp z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z about 0.35
+xrz1 gps z1 vss rppd w=1u l=160u b=0 $ R_Z 42 kOhm, above 1/gm of T1 at 1 uA, 2 gm(OTA) R_Z about 0.35
 xcm1 z1 va cap_cmim w=32u l=32u $ 1.55 pF, main loop at 0.2 to 0.9 MHz with the 5 uS OTA
-xrz2 gno z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
+xrz2 gnos z2 vss rppd w=1u l=160u b=0 $ nulling resistor of the lower main loop
 xcm2 z2 vb cap_cmim w=28u l=28u $ 1.18 pF, lower main loop at 0.3 to 1.1 MHz
-xrza1 ga1 za1 vss rppd w=1u l=240u b=0 $ 63 kOhm, above 1/gm of T_A1, gm(OTA) R / 2 about 0.4
+xrza1 ga1s za1 vss rppd w=1u l=240u b=0 $ 63 kOhm, above 1/gm of T_A1, gm(OTA) R / 2 about 0.4
 xcma1 za1 x1 cap_cmim w=25u l=25u $ 0.94 pF, attenuator loop at 0.6 to 2 MHz
-xrza2 ga2 za2 vss rppd w=1u l=240u b=0 $ nulling resistor of the lower attenuator loop
+xrza2 ga2s za2 vss rppd w=1u l=240u b=0 $ nulling resistor of the lower attenuator loop
 xcma2 za2 x2 cap_cmim w=19u l=19u $ 0.55 pF, lower attenuator loop at 2 to 3.9 MHz
 
 * WINDOW COPIES
@@ -57,11 +57,43 @@ xwh iwh gn vss vss sg13_lv_nmos w=0.55u l=1u ng=1 $ 1:29 copy of T2 from the VH 
 * ENABLE
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
-xgpoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ T1, T3 and the copy off with en low
 xga1off ga1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ T_A1 off with en low
+xgpoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ T1, T3 and the copy off with en low
 xgnoff gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ T2, T4 and the copy off with en low
 xgnooff gno enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ follower off with en low
 xga2off ga2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ T_A2 off with en low
+
+* PRECHARGE
+* With en low every node of the two loops sits on vinp and every Miller capacitor is shorted, so
+* there is no common mode to slew at en. The OTA outputs are cut from their nulling resistors,
+* which lets the gates stay on their off rails. T1C, T2C, T_A1, T_A2 and the sinks are off, so
+* no current flows from vdd or from vinp.
+xsgpn gp en gps vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 to 3 kOhm, small beside R_Z
+xsgpp gp enb gps vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsgnon gno en gnos vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsgnop gno enb gnos vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsga1n ga1 en ga1s vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsga1p ga1 enb ga1s vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsga2n ga2 en ga2s vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsga2p ga2 enb ga2s vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpz1n z1 enb va vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpz1p z1 en va vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpz2n z2 enb vb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpz2p z2 en vb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpza1n za1 enb x1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpza1p za1 en x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpza2n za2 enb x2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpza2p za2 en x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpvan va enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpvap va en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpvbn vb enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpvbp vb en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpx1n x1 enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpx1p x1 en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpx2n x2 enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpx2p x2 en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpinn pre enb vinp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ vinp, as vinn gave no better start at tt
+xpinp pre en vinp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * WIRE LOAD
 xwgp gp vss cparasitic c=30f
