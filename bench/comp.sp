@@ -24,7 +24,8 @@ vramp rs 0 pwl(0 {vhi-30m} {trun} {vhi-30m} {trun+40m/slope} {vhi+10m}
 + {trun+40m/slope+10n} {vhi+10m} {trun+40m/slope+60n} {vlo+30m} {trun+80m/slope+60n} {vlo-10m}
 + {trun+80m/slope+70n} {vlo-10m} {trun+80m/slope+120n} {vhi-30m} {trun+120m/slope+120n} {vhi+10m})
 rramp rs ramp 100
-xcramp ramp 0 cap_cmim w=57u l=57u
+* the mid-code array as ramp load, so the residual below uses the channel's C
+xcramp ramp 0 0 0 0 vdd vdd 0 trim_array
 xbias en vcp vcn vcps vcns ib_n1 ib_n2 ib_p1 ib_p2 ib_hi ib_lo vdd 0 bias
 xwindow vref vh vl vpre 0 window_ref
 xhigh ramp vh sb pwrh ib_hi vddh 0 comp
@@ -53,7 +54,7 @@ save v(vdd) v(rampf_s) v(vhs) v(vls) v(sbs) v(rbs) v(phs) v(pls) v(g3cs) v(g4cs)
 save v(rampf_f) v(vhf) v(vlf) v(sbf) v(rbf) v(phf) v(plf) v(g3cf) v(g4cf) v(vcpsf) v(vcnsf) v(xf.xlatch.q)
 save v(xs.xhigh.td1) v(xs.xlow.td1) v(xs.xlow.ready) v(xs.xhigh.ready) v(xf.xlow.ready) v(xf.xhigh.ready)
 save @n.xs.xhigh.xtail1.nsg13_lv_pmos[ids] @n.xs.xlow.xtail1.nsg13_lv_pmos[ids]
-save i(vddhs) i(vddls) i(vddhf) i(vddlf)
+save i(vddhs) i(vddls) i(vddhf) i(vddlf) i(vref) i(v.xs.vramp)
 tran 0.5n 2.9u
 
 * Every figure below comes from measurements taken once in this run, so a failed
@@ -127,6 +128,25 @@ meas tran vrb find v(rampf_s) at=rbs_
 let offset_hi = (vsb - vths)*1e3
 let offset_lo = (vrb - vtls)*1e3
 let window_error = offset_hi - offset_lo
+
+* RESIDUAL AFTER THE WINDOW COMPENSATION
+* t_c = 0.12 R_T C / N, with R_T from the current of the two slices' strings on vref and
+* C from the charging current of the slow ramp on its first rising segment
+meas tran istring avg i(vref) from=1.2u to=1.4u
+meas tran iramp avg i(v.xs.vramp) from=1.51u to=1.6u
+let r_total = -2*0.5/istring
+* copy ratio N of the window compensation in vic_core
+let ncopy = 29
+let c_ramp = -iramp/0.2e6
+let t_comp = 0.12*r_total*c_ramp/ncopy*1e9
+let residual_hi = t0_hi - t_comp
+let residual_lo = t0_lo - t_comp
+let residual = abs(residual_hi)
+if abs(residual_lo) > residual
+  let residual = abs(residual_lo)
+end
+let r_total_kohm = r_total*1e-3
+let c_ramp_pf = c_ramp*1e12
 
 * START-UP
 * The first flip of the latch must follow the first crossing of VH
@@ -215,6 +235,12 @@ echo "loop_t0_hi_ns = $&t0_hi"
 echo "loop_v0_hi_mv = $&v0_hi"
 echo "loop_t0_lo_ns = $&t0_lo"
 echo "loop_v0_lo_mv = $&v0_lo"
+echo "r_total_kohm = $&r_total_kohm"
+echo "c_ramp_pf = $&c_ramp_pf"
+echo "t_comp_ns = $&t_comp"
+echo "residual_hi_ns = $&residual_hi"
+echo "residual_lo_ns = $&residual_lo"
+echo "loop_residual_ns = $&residual"
 echo "wake_hi_ns = $&wake_hi"
 echo "wake_lo_ns = $&wake_lo"
 echo "wake_ns = $&wake"

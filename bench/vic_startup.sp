@@ -39,6 +39,9 @@ vs2 vdd s2 0
 .control
 set num_threads=1
 save v(xvic.va) v(xvic.vb) i(vs1) i(vs2) v(en)
+* worst over the inputs, kept in variables since each tran opens a new plot
+set worst_settle = 0
+set least_lead = 1e6
 foreach vdv 0.05 0.5 0.9
   if $vdv = 0.05
     set input = "0p05"
@@ -85,6 +88,14 @@ foreach vdv 0.05 0.5 0.9
   echo "t_t2_{$input}_us = $&t2_us"
   echo "t2_after_t1_{$input}_ns = $&lead_ns"
   echo "v_final_{$input}_mv = $&vfin_mv"
+  if tset_us > $worst_settle
+    set worst_settle = $&tset_us
+  end
+  if lead_ns < $least_lead
+    set least_lead = $&lead_ns
+  end
 end
+echo "t_settle_us = $worst_settle"
+echo "t2_after_t1_ns = $least_lead"
 .endc
 .end

@@ -18,8 +18,8 @@ CORNERS = {
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
 }
 SLOPES_MV_PER_NS = [0.2, 0.5, 1.0, 2.0, 3.6]
-# tail current against the 4 uA diode of w=6u, as tail width and fingers
-TAILS_UA = {15: ("22.5u", 4), 30: ("45u", 8), 40: ("60u", 10), 60: ("90u", 16)}
+# input pair tail against the 4 uA diode of two 2 um fingers, as tail width and fingers
+TAILS_UA = {16: ("16u", 8), 28: ("28u", 14), 40: ("40u", 20), 60: ("60u", 30)}
 VH = 0.475
 
 SPICEINIT = f"""set ng_nomodcheck
@@ -33,9 +33,10 @@ def comp_variant(tail_ua):
     width, fingers = TAILS_UA[tail_ua]
     text = (ROOT / "circuit" / "comp.spice").read_text()
     text = text.replace(".subckt comp ", f".subckt comp_t{tail_ua} ").replace(".ends comp", f".ends comp_t{tail_ua}")
-    text, count = re.subn(r"^(xtail td ib vdd vdd sg13_lv_pmos) w=\S+ l=(\S+) ng=\d+",
+    text, count = re.subn(r"^(xtail1 td1 ib vdd vdd sg13_lv_pmos) w=\S+ l=(\S+) ng=\d+",
                           rf"\1 w={width} l=\2 ng={fingers}", text, flags=re.M)
-    assert count == 1, "tail device not found in circuit/comp.spice"
+    if count != 1:
+        raise SystemExit("comp_delay: the input pair tail xtail1 is not found in circuit/comp.spice")
     return text
 
 
@@ -115,7 +116,7 @@ def main():
         "",
         "Delay from the ramp crossing 0.475 V to out of comp at mid-swing, in ns, with the latch as load. "
         "The ramp comes through 100 Ohm into 5 pF, the threshold through 25 kOhm with 8 pF as on the VH tap of window_ref. "
-        "Only the tail width changes; the mirrors and the gain stages are those of circuit/comp.spice. "
+        "Only the width of the input pair tail xtail1 changes; the other stages are those of circuit/comp.spice. "
         "A cell reading failed marks a measurement that failed.",
         "",
     ]
