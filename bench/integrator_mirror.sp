@@ -174,7 +174,7 @@ let mirror_error_pct = max(mirror_error_pct, abs(top_err4_vl_pct))
 let mirror_error_pct = max(mirror_error_pct, abs(top_err4_vh_pct))
 echo "mirror_error_pct = $&mirror_error_pct"
 * RAMP SLOPES
-tran 1n 1.3u
+tran 1n 2u
 meas tran low_tu1 when v(xlow.rup)=0.275 rise=1
 meas tran low_tu2 when v(xlow.rup)=0.475 rise=1
 meas tran low_td1 when v(xlow.rdn)=0.475 fall=1

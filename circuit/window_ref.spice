@@ -27,8 +27,8 @@ xr1 t1 vss vss rppd w=1u l=19.2u b=0
 * against comparator kickback, sized so the string still settles the taps in under 1 us
 * vh sees 4.75 kOhm, 8 pF
 xcvh vh vss cap_cmim w=72.9u l=72.9u
-* vl sees 24.75 kOhm, 4 pF
-xcvl vl vss cap_cmim w=51.6u l=51.6u
+* vl sees 24.75 kOhm, 3.4 pF, the slowest tap, 1.06 us to 0.2 mV at ss_cold with 4 pF
+xcvl vl vss cap_cmim w=47.6u l=47.6u
 * vpre sees 9 kOhm, 2 pF, holds the ramp precharge
 xcvpre vpre vss cap_cmim w=36.5u l=36.5u
 
