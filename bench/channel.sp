@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout)
-tran 5n 4.5u
+tran 1n 3.5u
 wrdata fout_0.5.dat v(fout)
 .endc
 .end

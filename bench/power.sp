@@ -11,7 +11,7 @@ set wr_vecnames
 save v(fout) v(vdd) i(vvdd) v(vrefs) i(vvrefs) v(vcalps) i(vvcalps) v(vcalns) i(vvcalns)
 save v(vinps) i(vvinps) v(vinns) i(vvinns) v(ens) i(vens) v(cals) i(vcals)
 save v(trim0s) i(vtrim0s) v(trim1s) i(vtrim1s) v(trim2s) i(vtrim2s) v(trim3s) i(vtrim3s) v(trim4s) i(vtrim4s)
-tran 5n 3.6u
+tran 1n 3u
 wrdata power.dat v(fout) v(vdd) i(vvdd) v(vrefs) i(vvrefs) v(vcalps) i(vvcalps) v(vcalns) i(vvcalns) v(vinps) i(vvinps) v(vinns) i(vvinns) v(ens) i(vens) v(cals) i(vcals) v(trim0s) i(vtrim0s) v(trim1s) i(vtrim1s) v(trim2s) i(vtrim2s) v(trim3s) i(vtrim3s) v(trim4s) i(vtrim4s)
 .endc
 .end

@@ -13,7 +13,7 @@ foreach input 0.05 0.5 0.9
   alterparam vd = $input
   reset
   let stop = 2.1e-6 + 7/(1e7*$input)
-  tran 5n $&stop
+  tran 1n $&stop
   wrdata fout_{$input}.dat v(fout) v(en)
 end
 .endc

@@ -12,7 +12,7 @@ save v(fout)
 foreach common 0.45 0.6 0.75
   alterparam vcm = $common
   reset
-  tran 5n 4.5u
+  tran 1n 3.5u
   wrdata fout_{$common}.dat v(fout)
 end
 .endc
