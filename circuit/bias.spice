@@ -24,10 +24,10 @@ xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ pb to vdd with en low
 xoffn nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nb to vss with en low
 
 * OTA AND COMPARATOR CURRENTS
-xon1 ib_n1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA, three copies of xm1, main loop slew at start-up
-xon2 ib_n2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
-xop1 ib_p1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA, three copies of xm1, main loop slew at start-up
-xop2 ib_p2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA, copy of xm1
+xon1 ib_n1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA for aux1, three copies of xm1, attenuator loop above the main crossover
+xon2 ib_n2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA for OTA1, copy of xm1
+xop1 ib_p1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA for aux2, three copies of xm1, attenuator loop above the main crossover
+xop2 ib_p2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA for OTA2, copy of xm1
 xohi ib_hi nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 xolo ib_lo nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
 

@@ -32,7 +32,7 @@ The mux passes (vinp, vinn) or (vcalp, vcaln) to the vic. The vic forces half of
 | en | 1 runs the channel. 0 stops every current, pulls gp to vdd and gn to vss, ties the ramp to vpre, holds the latch in its charging state with both comparators unpowered, and holds fout low |
 | vcp, vcn | static cascode gate bias of T1C and T2C, about 0.55 V below vdd and 0.5 V above vss at typical |
 | vcps, vcns | the same levels on separate lines, as the low rails of the cascode-gate drivers |
-| ib_n1, ib_n2, ib_p1, ib_p2 | bias currents of OTA1, aux1, OTA2 and aux2, sunk by the bias block (3, 1, 3 and 1 uA) |
+| ib_n1, ib_n2, ib_p1, ib_p2 | bias currents of aux1, OTA1, aux2 and OTA2, sunk by the bias block (3, 1, 3 and 1 uA) |
 | ib_hi, ib_lo | 4 uA each, sunk by the bias block from a PMOS diode inside each comparator |
 | gp, gn | gates of the T1 and T2 mirrors, shared with T3 and T4 |
 | iwl | PMOS 1:N copy of T1, sources I_d/N into the VL tap |
