@@ -3,8 +3,9 @@ CORNER ?= tt
 BENCH ?= channel
 RUNS ?= build/signoff/makvic/spec
 PYTHON ?= python3
+JOBS ?= 4
 
-.PHONY: setup channel sim sizing test pytest signoff plots clean
+.PHONY: setup channel sim sizing lowend test pytest signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -16,6 +17,10 @@ channel: setup
 # ONE BENCH AT ONE CORNER
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# MISMATCH SEEDS AT 0.05 V, OUTSIDE CI
+lowend:
+	signoff sim bench/mismatch/lowend.toml lowend --corner tt --samples 20 -j $(JOBS)
 
 # SIZING TABLES
 sizing:

@@ -19,6 +19,7 @@ LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40
 # BENCH INPUTS
 CASES = {
     "channel": [0.5],
+    "lowend": [0.05],
     "midcode": [0.1, 0.9],
     "linearity": [0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9],
     "vcm": [0.45, 0.6, 0.75],
@@ -125,6 +126,11 @@ def label(value):
 
 def channel(folder):
     (f, d), = frequencies(folder, "channel").values()
+    return {"f_mhz": f / 1e6, "duty_pct": 100 * d}
+
+
+def lowend(folder):
+    (f, d), = frequencies(folder, "lowend").values()
     return {"f_mhz": f / 1e6, "duty_pct": 100 * d}
 
 
@@ -244,6 +250,7 @@ def power(folder):
 
 BENCHES = {
     "channel": channel,
+    "lowend": lowend,
     "midcode": midcode,
     "linearity": linearity,
     "vcm": vcm,

@@ -38,6 +38,19 @@ def test_channel_frequency(run, capsys):
     assert "f_mhz = 4.9" in capsys.readouterr().out
 
 
+def test_lowend_frequency(run):
+    time, fout = oscillation(0.52e6, stop=12e-6)
+    write(run / "fout_0.05.dat", {"time": time, "v(fout)": fout})
+    assert post.lowend(str(run))["f_mhz"] == pytest.approx(0.52, rel=1e-3)
+
+
+def test_lowend_needs_its_own_case(run, capsys):
+    time, fout = oscillation(4.9e6)
+    write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
+    assert post.main(["lowend"]) == 1
+    assert "no fout file for 0.05" in capsys.readouterr().err
+
+
 def test_midcode_slope_and_offset(run):
     for vd in (0.1, 0.9):
         time, fout = oscillation(10e6 * vd + 0.2e6, stop=6e-6)
