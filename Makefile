@@ -4,8 +4,10 @@ BENCH ?= channel
 RUNS ?= build/signoff/makvic/spec
 PYTHON ?= python3
 JOBS ?= 4
+CROSSINGS := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSING_BENCHES := bias_startup stability trim integrator_mirror comp window_shrink midcode
 
-.PHONY: setup channel sim sizing lowend test pytest signoff plots clean
+.PHONY: setup channel sim sizing lowend crossings test pytest signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -21,6 +23,10 @@ sim:
 # MISMATCH SEEDS AT 0.05 V, OUTSIDE CI
 lowend:
 	signoff sim bench/mismatch/lowend.toml lowend --corner tt --samples 20 -j $(JOBS)
+
+# RANGE CROSSINGS, OUTSIDE CI
+crossings:
+	signoff sim bench/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
 # SIZING TABLES
 sizing:

@@ -12,7 +12,7 @@ save v(fout) v(xdut.ramp) v(xdut.xintegrator.n4)
 foreach input 0.05 0.1 0.2 0.35 0.5 0.65 0.8 0.9
   alterparam vd = $input
   reset
-  let stop = 2e-6 + 7/(1e7*$input)
+  let stop = 2e-6 + 8/(1e7*$input)
   tran 1n $&stop
   wrdata fout_{$input}.dat v(fout)
 end

@@ -12,7 +12,7 @@ save v(fout)
 foreach input 0.1 0.9
   alterparam vd = $input
   reset
-  let stop = 2e-6 + 7/(1e7*$input)
+  let stop = 2e-6 + 8/(1e7*$input)
   tran 1n $&stop
   wrdata fout_{$input}.dat v(fout)
 end
