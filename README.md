@@ -84,8 +84,10 @@ Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners t
 | `make sim BENCH=linearity CORNER=ss_cold` | one bench at one corner |
 | `make sizing` | the gm/ID and comparator-delay sweeps that write doc/tables/ |
 | `make plots` | the transfer curves in doc/plots/ from the last whole run |
+| `make lowend` | the channel at 0.05 V over the 20 mismatch seeds of the mid-code row, outside CI |
+| `make crossings` | each block's shortest bench and midcode at ff with 1.08 V and 105 C and with the passives against the transistors, outside CI |
 
-Simulations use `method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12`. The looser absolute tolerances and the shunt of 1 TOhm on every node (1 pA/V, far below the 70 nA leakage budget of the ramp) cleared two of the first 'timestep too small' stops. They do not clear them all, as the Results section says, and the cause is still open (doc/failures/timestep_at_comparator_trip.md).
+Simulations use `method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 chgtol=1e-16 klu`. The charge tolerance of 0.1 fC lets the step control see the few fC that a comparator node swings in a trip, which ended the 'timestep too small' stops (doc/failures/timestep_at_comparator_trip.md). The KLU solver finds the operating point of every mismatch sample, where the default solver failed in four of twenty. A looser reltol of 1e-3 halved the CPU but let a false fout glitch through at ff_hot (doc/failures/relative_tolerance_glitch.md). The shunt of 1 TOhm on every node is 1 pA/V, far below the 70 nA leakage budget of the ramp.
 
 ## Not built yet
 
