@@ -13,6 +13,10 @@ foreach input 0.05 0.5 0.9
   alterparam vd = $input
   reset
   let stop = 2.1e-6 + 7/(1e7*$input)
+  * the last periods are the settled reference, and the converter takes about 5 us at ss_cold and 0.9 V
+  if stop < 6e-6
+    let stop = 6e-6
+  end
   tran 1n $&stop
   wrdata fout_{$input}.dat v(fout) v(en)
 end

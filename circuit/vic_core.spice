@@ -64,10 +64,14 @@ xgnooff gno enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ follower off with en 
 xga2off ga2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ T_A2 off with en low
 
 * PRECHARGE
-* With en low every node of the two loops sits on vinp and every Miller capacitor is shorted, so
-* there is no common mode to slew at en. The OTA outputs are cut from their nulling resistors,
+* With en low every node of the two loops sits on vinp and the main Miller capacitors are shorted,
+* so there is no common mode to slew at en. The OTA outputs are cut from their nulling resistors,
 * which lets the gates stay on their off rails. T1C, T2C, T_A1, T_A2 and the sinks are off, so
 * no current flows from vdd or from vinp.
+* The attenuator Miller plates wait on the gate rails instead. A shorted C_MA1 pulled ga1 from vdd
+* to about 0.8 V at en, before any OTA was biased, so T_A1 drove x1 and the whole common mode up by
+* 0.2 to 0.4 V and the ota_p pairs left their input range at ss_cold. From the rail T_A1 and T_A2
+* start off and their OTAs bring them in.
 xsgpn gp en gps vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 to 3 kOhm, small beside R_Z
 xsgpp gp enb gps vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsgnon gno en gnos vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -80,10 +84,8 @@ xpz1n z1 enb va vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpz1p z1 en va vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpz2n z2 enb vb vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpz2p z2 en vb vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpza1n za1 enb x1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpza1p za1 en x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpza2n za2 enb x2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpza2p za2 en x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpza1 za1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ C_MA1 plate on the ga1 rail
+xpza2 za2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ C_MA2 plate on the ga2 rail
 xpvan va enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpvap va en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpvbn vb enb pre vss sg13_lv_nmos w=1u l=0.13u ng=1

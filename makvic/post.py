@@ -11,6 +11,7 @@ from makvic.measure import MeasureError, crossings, duty, edges, frequency, peri
 SETTLE = 2.0e-6
 FULL_SCALE = 0.9
 VALID_TOLERANCE = 0.02
+SETTLED_DRIFT = 0.005
 
 # COUNTING FLIP-FLOP
 COUNTER = "sg13g2_dfrbp_1"
@@ -197,11 +198,15 @@ def first_valid_edge(time, fout, enable, threshold, shortest=0.0):
     moments = numpy.sort(numpy.concatenate([rises, falls]))
     moments = moments[moments > start[0]]
     rising = numpy.isin(moments, rises)
-    if len(moments) < 8:
-        raise MeasureError(f"{len(moments)} edges after enable, 8 needed to judge start-up")
+    if len(moments) < 9:
+        raise MeasureError(f"{len(moments)} edges after enable, 9 needed to judge start-up")
     halves = numpy.diff(moments)
     if time[-1] - moments[-1] > 2 * numpy.mean(halves[-4:]):
         raise MeasureError(f"the output stops at {moments[-1]:.4g} s, {time[-1] - moments[-1]:.3g} s before the end of the record")
+    # The last periods are the settled reference, so they must agree with the two before them.
+    drift = numpy.mean(halves[-4:]) / numpy.mean(halves[-8:-4]) - 1
+    if abs(drift) > SETTLED_DRIFT:
+        raise MeasureError(f"the output is still settling at the end of the record, its last two periods differ by {100 * drift:.2f}% from the two before")
     settled_high = numpy.mean(halves[-4:][rising[-5:-1]])
     settled_low = numpy.mean(halves[-4:][~rising[-5:-1]])
     target = numpy.where(rising[:-1], settled_high, settled_low)

@@ -46,6 +46,9 @@ def table(limits_path, values_path):
         limit = f"{limit} {row.get('unit', '')}".strip()
         measured = values.get(row["name"], {})
         cells = [f"{measured[corner][0]:.4g}" if corner in measured else "" for corner in CORNERS]
+        drawn = sorted(entry[0] for where, entry in measured.items() if where.startswith("tt sample "))
+        if row.get("samples") and drawn:
+            cells[0] = f"{drawn[0]:.4g} to {drawn[-1]:.4g}, {len(drawn)} samples"
         if not measured:
             lines.append(f"| {row['name']} | {limit} | {' | '.join(cells)} | | | not measured |")
             continue
@@ -58,8 +61,12 @@ def table(limits_path, values_path):
         else:
             where, value = max(plain.items(), key=lambda item: abs(item[1]))
             status = "reported"
-        absent = [corner for corner in row.get("corners", corner_names(limits))
+        # Mismatch samples run at typical alone.
+        expected = ["tt"] if row.get("samples") else row.get("corners", corner_names(limits))
+        absent = [corner for corner in expected
                   if not any(place == corner or place.startswith(corner + " ") for place in plain)]
+        if row.get("samples") and len(drawn) < row["samples"]:
+            absent.append(f"tt ({len(drawn)} of {row['samples']} samples)")
         if absent and status != "missed":
             status = f"incomplete, no value at {', '.join(absent)}"
         if row.get("stretch"):

@@ -108,6 +108,21 @@ def test_first_valid_edge_skips_wrong_periods():
     assert post.first_valid_edge(time, fout, enable, 0.6) == pytest.approx(4e-6 + 0.25e-9 - 0.5e-6, abs=5e-9)
 
 
+def test_output_still_settling_at_the_end_fails():
+    edges = [1e-6]
+    period = 300e-9
+    while edges[-1] < 8e-6:
+        edges.append(edges[-1] + period / 2)
+        period *= 0.995
+    time = numpy.sort(numpy.concatenate([[0.0], numpy.array(edges) - 0.1e-9, numpy.array(edges) + 0.1e-9, [edges[-1] + 50e-9]]))
+    fout = numpy.zeros_like(time)
+    for index, moment in enumerate(edges):
+        fout[time > moment] = 1.2 * ((index + 1) % 2)
+    enable = numpy.where(time > 0.5e-6, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="still settling"):
+        post.first_valid_edge(time, fout, enable, 0.6)
+
+
 def test_power_from_every_source(run):
     time, fout = oscillation(5e6)
     write(run / "power.dat", {

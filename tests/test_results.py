@@ -42,3 +42,15 @@ def test_reported_worst_is_largest_magnitude_in_both_orders():
     assert "-230 at ss_cold" in row(text, "offset_signed")
     text = table(CASES / "limits.toml", CASES / "values_reversed.csv")
     assert "-230 at ss_cold" in row(text, "offset_signed")
+
+
+def test_mismatch_row_is_judged_at_typical_over_its_samples():
+    text = table(CASES / "limits.toml", CASES / "values_samples.csv")
+    assert "| 8.1 to 12.1, 3 samples |" in row(text, "sensitivity_samples")
+    assert "12.1 at tt sample 3" in row(text, "sensitivity_samples")
+    assert row(text, "sensitivity_samples").endswith("| met |")
+
+
+def test_mismatch_row_with_samples_missing_is_not_met():
+    text = table(CASES / "limits.toml", CASES / "values_samples_short.csv")
+    assert row(text, "sensitivity_samples").endswith("| incomplete, no value at tt (2 of 3 samples) |")

@@ -20,3 +20,11 @@ unit = "kHz"
 name = "offset_signed"
 figure = "midcode.offset_khz"
 unit = "kHz"
+
+[[spec]]
+name = "sensitivity_samples"
+figure = "midcode.sensitivity_mhz_per_v"
+min = 7.5
+max = 12.5
+unit = "MHz/V"
+samples = 3
