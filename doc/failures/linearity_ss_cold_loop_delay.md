@@ -1,23 +1,23 @@
 # Linearity at ss_cold loses the top of the range
 
-The linearity bench at ss_cold gives 2.07% of full scale against the 1% limit (signoff sim on 31e0ed6 with chgtol=1e-16, /work/runs/c_linearity_ss_cold). At tt the same bench gives 0.37%. The error is a compression at the top. The frequency per volt is 8.08 to 8.24 MHz/V from 0.05 to 0.65 V, then 8.08 at 0.8 V and 7.87 at 0.9 V.
+The linearity bench at ss_cold gives 2.06% of full scale against the 1% limit (whole run of 7ab8d92 by .ci/run). At tt and ff_hot the same bench gives 0.37% and 0.36%. The error is a compression at the top. The frequency per volt is 8.08 to 8.24 MHz/V from 0.05 to 0.65 V, then 8.08 at 0.8 V and 7.87 at 0.9 V.
+
+We first took this for loop delay left over by the window compensation. Longer probe runs of the channel show that it is mostly the converter, still settling while the bench counts.
 
 ## What the channel shows at ss_cold
-A probe run of the channel at 0.65 and 0.9 V (ss_cold, 4 us each) gives these means after 2 us:
+Copies of the linearity deck at 0.65 and 0.9 V, run for 6 us on 31e0ed6 (runs B_probe/L_v0_ss_cold_*):
 
-| Node | 0.65 V | 0.9 V |
-|---|---|---|
-| window VH - VL | 0.186 V | 0.181 V |
-| ramp swing | 0.204 V | 0.204 V |
-| T3 drain n3, mean (min to max) | 0.952 V (0.872 to 1.026) | 0.961 V (0.881 to 1.035) |
-| T4 drain n4, mean (min to max) | 0.100 V (0.041 to 0.154) | 0.091 V (0.033 to 0.143) |
+| Input | f at 2.3 to 2.9 us | f after 5 us | x1 at 2.3 us | x1 after 5 us |
+|---|---|---|---|---|
+| 0.65 V | 5.30 to 5.36 MHz | 5.369 MHz | 0.916 V | 0.925 V |
+| 0.9 V | 7.06 to 7.10 MHz | 7.491 MHz | 0.978 V | 1.050 V |
 
-- The ramp overshoots each threshold by about 11.5 mV at 0.9 V. At 3.0 mV/ns that is 3.8 ns from the crossing to the ramp turning, against a loop delay t0 of 2.7 to 2.9 ns that the comp bench reads to the cascode gate at mid-level. The rest is the cascode switching itself.
-- The window compensation cancels t_c = 0.12 R_T C / N, 2.49 ns at ss_cold by the comp bench (t_comp_ns, signoff sim on ea662b8), so some 1.3 ns a threshold is left. By f = f0 / (1 + 4 t_d f0) that is 3.5% at 7 MHz, most of the compression.
-- n3 and n4 jump by about 80 mV at each switch, and T3 and T4 fall briefly into triode (45 and 33 mV across them). The integrator mirror bench holds the ramp still and cannot see this.
+- At 0.9 V the upper attenuator node x1 must follow vinp to 1.05 V, 30 mV below the 1.08 V supply. It creeps up until about 5 us after enable, and I_d with it. The bench counts periods from 2 to 2.9 us, where the frequency is still 5.6% low. This is most of the compression.
+- A probe of OTA1 in the same run (run p1, 7ab8d92) shows why. From 2 to 4.5 us x1 sits 50 to 110 mV below vinp, so the input pair is switched and fb rests on the tail at 0.62 to 0.74 V. The slew boost detects a collapsed fb against vdd less a PMOS threshold, about 0.6 V at ss_cold, which fb cannot reach with the tail at 0.74 V. An operating point of the cell alone at ss_cold gives only 64 to 215 nA out for 10 to 110 mV of input, so gp moves the last 8 mV, and va the last 60 mV through the 1.55 pF Miller capacitor, in about 3 us.
+- Once settled, f against I_d is smooth. f/I_d rises 1.3% from 0.2 to 0.9 V, so the loop is slightly over-compensated at every corner. The copies sit at the taps, 0.7 to 0.8 V from their sources, so channel-length modulation makes the 1:29 copies about 1:24.5 in effect.
 
 ## Cause
-The delay from the threshold to the current reversing grows more from tt to ss_cold than R_T C does, because the latch drivers and the large ramp and dump cascodes (48u/0.5u and 16u/0.5u) slow down at ss_cold. The comp bench's loop delay stops at the cascode gate, so the loop residual row (0.30 ns at ss_cold) misses the rest.
+The upper main loop at ss_cold and full scale settles in about 5 us, since ota_n has only its small-signal current when its inputs sit near vdd. The slew boost that helps elsewhere cannot switch on there. The start-up row shows the same settling since its record reaches the settled output.
 
 ## Fix
-Not made yet. Candidates are drivers that move the cascode gates faster at ss_cold, smaller cascodes, and a loop delay read at the current reversal so that N is set from the whole delay. A lower N alone trades the ss_cold compression for an expansion at tt and ff_hot.
+Not made yet. A boost that detects the collapse of fb against fa, not against vdd, or a class-AB output for ota_n, would let the main loop slew at full scale. A copy ratio near 1:33 would take out the over-compensation. A trial of 1:33 with a new comp bench was left in a work branch and has not been run through the whole bench set.
