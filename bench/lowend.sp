@@ -9,8 +9,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout)
-* settling, two skipped periods and three counted at 0.5 MHz
-tran 1n 12u
+* 2 us of settling, two skipped periods and three counted at 0.43 MHz, the slowest seed
+tran 1n 16u
 wrdata fout_0.05.dat v(fout)
 .endc
 .end

@@ -20,4 +20,7 @@ Copies of the linearity deck at 0.65 and 0.9 V, run for 6 us on 31e0ed6 (runs B_
 The upper main loop at ss_cold and full scale settles in about 5 us, since ota_n has only its small-signal current when its inputs sit near vdd. The slew boost that helps elsewhere cannot switch on there. The start-up row shows the same settling since its record reaches the settled output.
 
 ## Fix
-Not made yet. A boost that detects the collapse of fb against fa, not against vdd, or a class-AB output for ota_n, would let the main loop slew at full scale. A copy ratio near 1:33 would take out the over-compensation. A trial of 1:33 with a new comp bench was left in a work branch and has not been run through the whole bench set.
+- The two slew-boost detectors of ota_n (xdet on fb, xbu on fa) are 8 um wide instead of 1 um. In weak inversion they now pass the boost current with fb on the tail at ss_cold, and they stay off at balance. An operating point of the cell at ss_cold with 1.05 V inputs gives 510 nA out for 110 mV of input, against 215 nA before. At ff_hot they leak about 20 nA at balance.
+- A probe of the channel at ss_cold and 0.9 V (run p4, b77fbe4 with the wider detectors) settles to within 1% of its final period 2.1 us after enable, where it was still 6.5% slow at 2.7 us.
+- Check: linearity at ss_cold 0.55% of full scale (`signoff sim signoff/makvic.toml linearity --corner ss_cold --samples 0`, run d1_linearity_ss_cold). Stability at the three corners (runs d1_stability_CORNER): lowest margins 62.0, 61.1, 69.0 and 58.5 degrees at tt, 70.6, 60.8, 70.7 and 64.9 at ss_cold, 58.9, 52.6, 63.5 and 52.4 at ff_hot (main_n, aux_n, main_p, aux_p), against 63.1, 62.4, 69.1 and 58.5 at tt before.
+- The copies still over-compensate slightly. A ratio near 1:33 would take that out and is left for the stretch row.
