@@ -3,6 +3,7 @@ CORNER ?= tt
 BENCH ?= channel
 RUNS ?= build/signoff/makvic/spec
 PYTHON ?= python3
+PLOT_RUN ?= $(RUNS)
 JOBS ?= 4
 CROSSINGS := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 CROSSING_BENCHES := bias_startup stability trim integrator_mirror comp window_shrink midcode
@@ -49,7 +50,7 @@ test: setup pytest signoff
 
 plots:
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) -m makvic.plots $(RUNS) $(CORNER)
+	PLOT_RUN="$(PLOT_RUN)" $(PYTHON) -m makvic.plots $(RUNS) $(CORNER)
 
 clean:
 	rm -rf build

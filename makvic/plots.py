@@ -14,9 +14,9 @@ from makvic.measure import MeasureError, line_fit
 LIMITS = "signoff/makvic.limits.toml"
 
 
-def corner_supply(corner):
+def corner_entry(corner):
     with open(LIMITS, "rb") as handle:
-        corners = {entry["name"]: entry["vdd"] for entry in tomllib.load(handle)["corner"]}
+        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
     if corner not in corners:
         raise MeasureError(f"no corner {corner} in {LIMITS}")
     return corners[corner]
@@ -24,7 +24,9 @@ def corner_supply(corner):
 
 def transfer(runs, corner, output):
     folder = os.path.join(runs, "linearity", corner)
-    os.environ["SIGNOFF_VDD"] = str(corner_supply(corner))
+    entry = corner_entry(corner)
+    os.environ["SIGNOFF_VDD"] = str(entry["vdd"])
+    os.environ["SIGNOFF_PROCESS"] = entry["process"]
     result = post.frequencies(folder, "linearity")
     inputs = numpy.array(sorted(result))
     values = numpy.array([result[value][0] for value in inputs]) / 1e6
@@ -39,7 +41,7 @@ def transfer(runs, corner, output):
     bottom.set_ylabel("error (% FS)")
     bottom.set_xlabel("V_d (V), mid-code")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"bench linearity, {corner}, {runs}", fontsize=7)
+    figure.suptitle(f"bench linearity, {corner}, {os.environ.get('PLOT_RUN', runs)}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -47,7 +47,10 @@ def table(limits_path, values_path):
         measured = values.get(row["name"], {})
         cells = [f"{measured[corner][0]:.4g}" if corner in measured else "" for corner in CORNERS]
         drawn = sorted(entry[0] for where, entry in measured.items() if where.startswith("tt sample "))
-        if row.get("samples") and drawn:
+        summary = [(where, entry[0]) for where, entry in measured.items() if where.startswith("tt, ")]
+        if row.get("statistic") and summary:
+            cells[0] = f"{summary[0][1]:.4g} ({summary[0][0][4:]})"
+        elif row.get("samples") and drawn:
             cells[0] = f"{drawn[0]:.4g} to {drawn[-1]:.4g}, {len(drawn)} samples"
         if not measured:
             lines.append(f"| {row['name']} | {limit} | {' | '.join(cells)} | | | not measured |")
@@ -64,8 +67,8 @@ def table(limits_path, values_path):
         # Mismatch samples run at typical alone.
         expected = ["tt"] if row.get("samples") else row.get("corners", corner_names(limits))
         absent = [corner for corner in expected
-                  if not any(place == corner or place.startswith(corner + " ") for place in plain)]
-        if row.get("samples") and len(drawn) < row["samples"]:
+                  if not any(place == corner or place.startswith((corner + " ", corner + ",")) for place in plain)]
+        if row.get("samples") and not row.get("statistic") and len(drawn) < row["samples"]:
             absent.append(f"tt ({len(drawn)} of {row['samples']} samples)")
         if absent and status != "missed":
             status = f"incomplete, no value at {', '.join(absent)}"

@@ -54,3 +54,14 @@ def test_mismatch_row_is_judged_at_typical_over_its_samples():
 def test_mismatch_row_with_samples_missing_is_not_met():
     text = table(CASES / "limits.toml", CASES / "values_samples_short.csv")
     assert row(text, "sensitivity_samples").endswith("| incomplete, no value at tt (2 of 3 samples) |")
+
+
+def test_statistic_row_is_judged_on_its_one_figure():
+    text = table(CASES / "limits.toml", CASES / "values_samples.csv")
+    assert "| 3.4 (sigma of 3 samples) |" in row(text, "offset_sigma")
+    assert row(text, "offset_sigma").endswith("| missed |")
+
+
+def test_statistic_row_within_its_limit_is_met():
+    text = table(CASES / "limits.toml", CASES / "values_statistic_met.csv")
+    assert row(text, "offset_sigma").endswith("| met |")

@@ -28,3 +28,11 @@ min = 7.5
 max = 12.5
 unit = "MHz/V"
 samples = 3
+
+[[spec]]
+name = "offset_sigma"
+figure = "vic_offset.offset_mv"
+samples = 3
+statistic = "sigma"
+max = 3.0
+unit = "mV"

@@ -39,26 +39,28 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0 (73 min wall, 536 CPU-min on 8 cores), on the schematic. The run ended SIGNOFF OPEN. The tables are printed by `python3 -m makvic.results LIMITS build/signoff/makvic/spec/values.csv` from that run. A mismatch row shows the range of its 20 samples at tt, or its statistic.
+
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | 3.75 to 6.25 MHz | 4.948 |  |  | 4.948 at tt | schematic | met |
-| function | 3.75 to 6.25 MHz | 4.948 | 3.645 | 6.065 | 3.645 at ss_cold | schematic | missed |
+| function_typical | 3.75 to 6.25 MHz | 4.927 |  |  | 4.927 at tt | schematic | met |
+| function | 3.75 to 6.25 MHz | 4.927 | 4.12 | 5.947 | 5.947 at ff_hot | schematic | met |
 | sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
-| offset_before_trim | reported kHz |  |  |  | | | not measured |
-| trim_span | at least 25 % | 26.63 | 26.7 | 26.36 | 26.36 at ff_hot | schematic | met |
-| linearity | at most 1 % FS |  |  |  | | | not measured |
-| linearity_stretch | at most 0.25 % FS |  |  |  | | | not measured |
-| vcm_rejection | at most 1 % |  |  |  | | | not measured |
-| startup | at most 2 us |  |  |  | | | not measured |
+| sensitivity_midcode | 7.5 to 12.5 MHz/V | 10.04 | 8.273 | 12.15 | 12.15 at ff_hot | schematic | met |
+| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.813 to 10.4, 20 samples |  |  | 10.4 at tt sample 10 | schematic | met |
+| offset_before_trim | reported kHz | -38.85 | -12.8 | -68.78 | -68.78 at ff_hot | schematic | reported, stretch |
+| trim_span | at least 25 % | 26.69 | 26.76 | 26.45 | 26.45 at ff_hot | schematic | met |
+| linearity | at most 1 % FS | 0.3617 | 0.5488 | 0.3569 | 0.5488 at ss_cold | schematic | met |
+| linearity_stretch | at most 0.25 % FS | 0.3617 | 0.5488 | 0.3569 | 0.5488 at ss_cold | schematic | missed, stretch |
+| vcm_rejection | at most 1 % | 0.6607 |  |  | 0.6607 at tt | schematic | met |
+| startup | at most 2 us | 1.77 | 3.794 | 2.122 | 3.794 at ss_cold | schematic | missed |
 | calibration_time | at most 400 us |  |  |  | | | not measured |
-| power | at most 0.5 mW | 0.3387 |  |  | 0.3387 at tt | schematic | met |
-| phase_margin_main_n | at least 45 deg | 75.28 | 50.2 | -180 | -180 at ff_hot | schematic | missed |
-| phase_margin_aux_n | at least 45 deg | 49.62 | 45.24 | -180 | -180 at ff_hot | schematic | missed |
-| phase_margin_main_p | at least 45 deg | 81.83 | 82.99 | 85.7 | 81.83 at tt | schematic | met |
-| phase_margin_aux_p | at least 45 deg | 49.9 | 57.69 | 47.33 | 47.33 at ff_hot | schematic | met |
-| bias_startup | at most 1 us | 0.5741 | 0.645 | 0.5188 | 0.645 at ss_cold | schematic | met |
+| power | at most 0.5 mW | 0.2178 |  |  | 0.2178 at tt | schematic | met |
+| phase_margin_main_n | at least 45 deg | 61.97 | 70.6 | 58.87 | 58.87 at ff_hot | schematic | met |
+| phase_margin_aux_n | at least 45 deg | 61.1 | 60.83 | 52.58 | 52.58 at ff_hot | schematic | met |
+| phase_margin_main_p | at least 45 deg | 68.96 | 70.68 | 63.53 | 63.53 at ff_hot | schematic | met |
+| phase_margin_aux_p | at least 45 deg | 58.45 | 64.93 | 52.37 | 52.37 at ff_hot | schematic | met |
+| bias_startup | at most 1 us | 0.5005 | 0.5776 | 0.4354 | 0.5776 at ss_cold | schematic | met |
 | model_agreement | at most 1 % |  |  |  | | | not measured |
 | logic_bench | at most 0 |  |  |  | | | not measured |
 | logic_reset | at most 0 |  |  |  | | | not measured |
@@ -66,18 +68,26 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 | logic_slack_slow | at least 0 ns |  |  |  | | | not measured |
 | logic_slack_fast | at least 0 ns |  |  |  | | | not measured |
 
-Figures from the whole run `signoff run signoff/makvic.toml` on commit f33a691 (19 min wall, 105 min CPU on 8 cores), every one on the schematic. Its verdict was SIGNOFF FAIL only because signoff/pending did not yet list the misses; with the list as committed the same run ends SIGNOFF OPEN. A row is blank at a corner where that corner's run gave no value. The runs that did give values, read from their post logs:
+The rows of our own, from the block benches in the same run:
 
-- sensitivity_midcode: 9.71 MHz/V at tt (offset 43.5 kHz), 6.05 MHz/V at ss_cold (offset 218 kHz), not measured at ff_hot.
-- sensitivity_midcode_mismatch: 16 of 20 samples from 8.48 to 11.69 MHz/V, 4 samples stopped.
-- startup: 2.29 us at ss_cold and 1.12 us at ff_hot, not measured at tt.
-- channel duty cycle: 49.8% at tt, 45.0% at ss_cold, 50.2% at ff_hot.
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| integrator_leakage | at most 70 nA | 0.9797 | 0.0795 | 25.66 | 25.66 at ff_hot | schematic | met |
+| integrator_mirror | at most 1 % | 1.839 | 1.575 | 4.175 | 4.175 at ff_hot | schematic | missed |
+| window_settle | at most 1 us | 0.7893 | 0.9397 | 0.654 | 0.9397 at ss_cold | schematic | met |
+| comp_wake | at most 15 ns | 11.29 | 13.81 | 10.61 | 13.81 at ss_cold | schematic | met |
+| comp_loop_residual | at most 0.45 ns | 0.08751 | 0.2964 | 0.06922 | 0.2964 at ss_cold | schematic | met |
+| comp_offset | at most 2 mV | 2.236 (sigma of 20 samples) |  |  | 2.236 at tt, sigma of 20 samples | schematic | missed |
+| vic_startup_settle | at most 1 us | 2.333 | 4.529 | 1.796 | 4.529 at ss_cold | schematic | missed |
+| vic_startup_order | at least 0 ns | -56.57 | -388.5 | -200 | -388.5 at ss_cold | schematic | missed |
+| vic_recovery | at most 2 us | 3.184 | 6.994 | 1.734 | 6.994 at ss_cold | schematic | missed |
+| vic_offset_sigma | at most 3 mV | 2.862 (sigma of 20 samples) |  |  | 2.862 at tt, sigma of 20 samples | schematic | met |
 
-Every row not met is missed or not measured, as the Status column says, and stands on signoff/pending with its reason. The main open problem is that ngspice stops with 'timestep too small' in some runs while a comparator crosses its threshold, so the linearity, vcm and startup rows have no value at tt in this run. Earlier `signoff sim` runs at tt, one comparator change before this commit, measured linearity 0.34% of full scale, vcm change 0.66% and start-up 1.27 us (doc/plots/transfer_tt.png is from that linearity run).
+Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on b77fbe4 and are in doc/crossings.md, with their misses on signoff/pending. `make lowend` on d229cd0 (JOBS=7, 13.5 min wall) gave 0.427 to 0.512 MHz at 0.05 V over the 20 seeds, every seed oscillating.
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref and the calibration reference through 1 kOhm, and en, cal and trim through 1 kOhm with 100 ps edges, and loads fout with a kit flip-flop and 30 fF. The Python package makvic/ measures frequency from threshold crossings of fout, averaged over whole periods after the first two once 2 us have passed since enable, fits linearity and picks worst cases. Its tests are in tests/.
+Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref and the calibration reference through 1 kOhm, and en, cal and trim through 1 kOhm with 100 ps edges, and loads fout with a kit flip-flop and 30 fF. The Python package makvic/ measures frequency from threshold crossings of fout, averaged over whole periods after the first two once 2 us have passed since enable, fits linearity and picks worst cases. The start-up bench records at least 6 us at each input, since its last periods are the settled reference, and its post script refuses a record whose last two periods still differ by more than 0.5% from the two before. Its tests are in tests/.
 
 | Command | What it runs |
 |---|---|
@@ -85,10 +95,10 @@ Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners t
 | `make sizing` | the gm/ID and comparator-delay sweeps that write doc/tables/ |
 | `make plots` | the transfer curves in doc/plots/ from the last whole run |
 | `make lowend` | the channel at 0.05 V over the 20 mismatch seeds of the mid-code row, outside CI |
-| `make crossings` | each block's shortest bench and midcode at ff with 1.08 V and 105 C and with the passives against the transistors, outside CI |
+| `make crossings` | each block's shortest bench and midcode at ff with 1.08 V and 105 C and with the passives against the transistors, outside CI (results in doc/crossings.md) |
 
 Simulations use `method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 chgtol=1e-16 klu`. The charge tolerance of 0.1 fC lets the step control see the few fC that a comparator node swings in a trip, which ended the 'timestep too small' stops (doc/failures/timestep_at_comparator_trip.md). The KLU solver finds the operating point of every mismatch sample, where the default solver failed in four of twenty. A looser reltol of 1e-3 halved the CPU but let a false fout glitch through at ff_hot (doc/failures/relative_tolerance_glitch.md). The shunt of 1 TOhm on every node is 1 pA/V, far below the 70 nA leakage budget of the ramp.
 
 ## Not built yet
 
-The calibration logic, the model, the drawn core and the planted faults are not built yet. Their rows stand on signoff/pending with the reason.
+The calibration logic, the model and the drawn core are not built yet, nor three of the four planted faults. Their rows stand on signoff/pending with the reason. The planted circuit fault that is built, tests/faults/trim_msb_gate.patch, wires the switch of the 16-unit trim bit to trim3, and signoff's faults check requires the trim span row to fail with it.

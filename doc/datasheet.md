@@ -2,7 +2,7 @@
 
 MAKVIC converts a differential voltage of 0.05 to 0.9 V into a square wave of 10 MHz/V for a counter. An attenuating V-I converter keeps both ends of its 25 kOhm conversion resistor at the input common mode while it halves the input, a steered bidirectional integrator charges a 5-bit trimmed capacitor, and a window comparator on a 0.5 V reference reverses the current at 0.475 V and 0.275 V. It runs from 1.08 to 1.32 V over -40 to 105 C on IHP SG13G2.
 
-This edition of the datasheet covers the first cut of the channel on schematics. The calibration logic, the model and the drawn core are not built yet.
+This edition covers the channel on schematics at the three corners, in a 20-sample mismatch run and at the crossings of doc/crossings.md. The calibration logic, the model and the drawn core are not built yet.
 
 ## Pins
 
@@ -15,45 +15,37 @@ This edition of the datasheet covers the first cut of the channel on schematics.
 | vref | input | 0.5 V | threshold reference, 100 kOhm load |
 | cal | input | CMOS | 1 selects the calibration reference |
 | trim4 to trim0 | input | CMOS | capacitor code, 16 is mid-code, a higher code gives a lower frequency |
-| fout | output | CMOS, 50 fF | square wave, duty 45 to 50% in the whole run |
+| fout | output | CMOS, 50 fF | square wave, duty 50.1 to 50.3% at 0.5 V at the three corners |
 
 ## Characteristics
 
-Schematic figures at mid-code from the whole sign-off run `signoff run signoff/makvic.toml` on commit f33a691. The mismatch row runs 20 fixed seeds at tt.
+Each figure comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0, on the schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Start-up is missed at ss_cold and ff_hot and stands on the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical | 3.75 to 6.25 MHz | 4.948 |  |  | 4.948 at tt | schematic | met |
-| function | 3.75 to 6.25 MHz | 4.948 | 3.645 | 6.065 | 3.645 at ss_cold | schematic | missed |
-| sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V |  |  |  | | | not measured |
-| offset_before_trim | reported kHz |  |  |  | | | not measured |
-| trim_span | at least 25 % | 26.63 | 26.7 | 26.36 | 26.36 at ff_hot | schematic | met |
-| linearity | at most 1 % FS |  |  |  | | | not measured |
-| linearity_stretch | at most 0.25 % FS |  |  |  | | | not measured |
-| vcm_rejection | at most 1 % |  |  |  | | | not measured |
-| startup | at most 2 us |  |  |  | | | not measured |
-| calibration_time | at most 400 us |  |  |  | | | not measured |
-| power | at most 0.5 mW | 0.3387 |  |  | 0.3387 at tt | schematic | met |
-| phase_margin_main_n | at least 45 deg | 75.28 | 50.2 | -180 | -180 at ff_hot | schematic | missed |
-| phase_margin_aux_n | at least 45 deg | 49.62 | 45.24 | -180 | -180 at ff_hot | schematic | missed |
-| phase_margin_main_p | at least 45 deg | 81.83 | 82.99 | 85.7 | 81.83 at tt | schematic | met |
-| phase_margin_aux_p | at least 45 deg | 49.9 | 57.69 | 47.33 | 47.33 at ff_hot | schematic | met |
-| bias_startup | at most 1 us | 0.5741 | 0.645 | 0.5188 | 0.645 at ss_cold | schematic | met |
-| model_agreement | at most 1 % |  |  |  | | | not measured |
-| logic_bench | at most 0 |  |  |  | | | not measured |
-| logic_reset | at most 0 |  |  |  | | | not measured |
-| logic_route | at most 0 |  |  |  | | | not measured |
-| logic_slack_slow | at least 0 ns |  |  |  | | | not measured |
-| logic_slack_fast | at least 0 ns |  |  |  | | | not measured |
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Output frequency | 0.5 V, mid-code | 4.927 | 4.12 | 5.947 | MHz | 3.75 to 6.25 |
+| Sensitivity before trim | 0.1 to 0.9 V, mid-code | 10.04 | 8.273 | 12.15 | MHz/V | 7.5 to 12.5 |
+| Offset before trim | mid-code | -38.9 | -12.8 | -68.8 | kHz | reported |
+| Trim span | smaller of up and down | 26.69 | 26.76 | 26.45 | % | at least 25 |
+| Linearity error | 0.05 to 0.9 V, best-fit line | 0.362 | 0.549 | 0.357 | % FS | at most 1 |
+| Start-up | first valid edge after en, worst of 0.05, 0.5, 0.9 V | 1.77 | 3.79 | 2.12 | us | at most 2 |
+| Phase margin, upper main loop | lowest of 0.05, 0.5, 0.9 V | 62 | 70.6 | 58.9 | deg | at least 45 |
+| Phase margin, upper attenuator loop | lowest of 0.05, 0.5, 0.9 V | 61.1 | 60.8 | 52.6 | deg | at least 45 |
+| Phase margin, lower main loop | lowest of 0.05, 0.5, 0.9 V | 69 | 70.7 | 63.5 | deg | at least 45 |
+| Phase margin, lower attenuator loop | lowest of 0.05, 0.5, 0.9 V | 58.5 | 64.9 | 52.4 | deg | at least 45 |
+| Bias start-up | after en and after a slow supply ramp | 0.501 | 0.578 | 0.435 | us | at most 1 |
+| Sensitivity over mismatch | 20 seeds at tt, mid-code | 9.813 to 10.4 | | | MHz/V | 7.5 to 12.5 |
+| Common-mode change | V_CM 0.45 to 0.75 V at 0.5 V | 0.661 | | | % | at most 1 |
+| Power | 0.9 V, every source | 0.218 | | | mW | at most 0.5 |
 
 ## Transfer curve
 
 ![Frequency against input at tt](plots/transfer_tt.png)
 
-The curve comes from a `signoff sim` run of the linearity bench at tt, one comparator change before the whole run, with eight inputs from 0.05 to 0.9 V. The lower panel gives the residual against the best-fit line in percent of the fitted full scale.
+![Frequency against input at ss_cold](plots/transfer_ss_cold.png)
+
+Frequency against V_d at mid-code and the error from the best-fit line, bench linearity on circuit/channel.spice at tt and ss_cold, whole run of `.ci/run` on d229cd0. Linearity error 0.36% of full scale at tt and 0.55% at ss_cold.
 
 ## Operation
 
-After en rises the bias settles in 0.57 us at tt (bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The startup bench at tt, one comparator change before the whole run, gave the first valid edge 1.27 us after enable at 0.05 V and 0.44 us at 0.5 V. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 2.96 pF (code 0) through 4.83 pF (code 16) to 6.58 pF (code 31) at tt, which spans +63% and -27% of gain.
+After en rises the bias settles in 0.50 us at tt (0.58 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.77 us after enable at 0.05 V and 1.64 us at 0.5 V at tt. At 0.05 V the converter settles slowly, so the first valid edge comes 3.79 us after enable at ss_cold and 2.12 us at ff_hot, and the start-up row is missed there. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.12 pF (code 0) through 5.10 pF (code 16) to 6.96 pF (code 31) at tt, which spans +64% and -27% of gain.

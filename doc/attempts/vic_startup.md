@@ -21,8 +21,11 @@ The aim is 2 (va - vb) within 1% of its final value 0.5 us after en rises, 1 us 
 | 6. attempt 5 with the C_MA1 and C_MA2 plates held on the ga1 and ga2 rails, run A_ca_vic_startup_tt | tt | 2.23 | 1.80 | 1.04 |
 | 6. same, run A_ca_vic_startup_ss_cold | ss_cold | 3.93 | 2.66 | 4.18 |
 | 6. same, run A_ca_vic_startup_ff_hot | ff_hot | 2.23 | 0.92 | 0.48 |
+| 7. attempt 6 with the wider ota_n boost detectors, run d1_vic_startup_tt | tt | 2.33 | 1.80 | 1.31 |
+| 7. same, run d1_vic_startup_ss_cold | ss_cold | 4.53 | 2.65 | 3.28 |
+| 7. same, run d1_vic_startup_ff_hot | ff_hot | 1.80 | 0.61 | 0.51 |
 
-Attempt 6 is the committed circuit. It misses the 1 us limit everywhere except ff_hot at 0.9 V. The figures of attempt 6 come from `signoff sim signoff/makvic.toml vic_startup --corner CORNER --samples 0 -j 1` on ea662b8 with this change (runs A_ca_vic_startup_CORNER). Against attempt 5 it settles 2.8 us sooner at ss_cold (0.05 V) and 0.4 us sooner at ff_hot, and 0.4 us later at tt. T2 still starts before T1 at 0.9 V, by 57, 393 and 200 ns (vic_startup_order).
+Attempt 7 is the committed circuit (d229cd0). The wider detectors were made for the linearity row. Against attempt 6 the converter settles 0.9 us sooner at ss_cold and 0.9 V and 0.6 us later at ss_cold and 0.05 V. It misses the 1 us limit everywhere except ff_hot at 0.5 and 0.9 V. Attempt 6 missed it everywhere except ff_hot at 0.9 V. The figures of attempt 6 come from `signoff sim signoff/makvic.toml vic_startup --corner CORNER --samples 0 -j 1` on ea662b8 with this change (runs A_ca_vic_startup_CORNER). Against attempt 5 it settles 2.8 us sooner at ss_cold (0.05 V) and 0.4 us sooner at ff_hot, and 0.4 us later at tt. T2 still starts before T1 at 0.9 V, by 57, 393 and 200 ns (vic_startup_order).
 
 ## What we learned
 

@@ -24,3 +24,4 @@ The upper main loop at ss_cold and full scale settles in about 5 us, since ota_n
 - A probe of the channel at ss_cold and 0.9 V (run p4, b77fbe4 with the wider detectors) settles to within 1% of its final period 2.1 us after enable, where it was still 6.5% slow at 2.7 us.
 - Check: linearity at ss_cold 0.55% of full scale (`signoff sim signoff/makvic.toml linearity --corner ss_cold --samples 0`, run d1_linearity_ss_cold). Stability at the three corners (runs d1_stability_CORNER): lowest margins 62.0, 61.1, 69.0 and 58.5 degrees at tt, 70.6, 60.8, 70.7 and 64.9 at ss_cold, 58.9, 52.6, 63.5 and 52.4 at ff_hot (main_n, aux_n, main_p, aux_p), against 63.1, 62.4, 69.1 and 58.5 at tt before.
 - The copies still over-compensate slightly. A ratio near 1:33 would take that out and is left for the stretch row.
+- With only xdet widened and xbu back at 1 um (runs d2_*), the start-up record at ss_cold was still settling at 6 us and vic_startup at ss_cold took 5.34 us against 4.53 us, so both detectors stay wide. The whole run on d229cd0 gives linearity 0.36%, 0.55% and 0.36% of full scale at tt, ss_cold and ff_hot, and start-up at 0.05 V 3.79 us at ss_cold and 2.12 us at ff_hot, against 2.63 and 1.97 us with the narrow detectors (signoff sim on b77fbe4).
