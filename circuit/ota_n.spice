@@ -39,7 +39,8 @@ xbst vss fb out vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ off with fb above out in nor
 * about 50 nA at ss_cold. Two copies of ib add a bounded current once fa or fb collapses. An
 * unbounded boost made the main loop a relaxation oscillator. With the inputs 30 mV below vdd at
 * ss_cold the tail sits only 0.3 V below the folding nodes, so the detectors are wide enough to
-* fire there. At ff_hot they leak about 20 nA at balance, some 2.5 mV of input offset.
+* fire there. An operating point of the cell alone at ff_hot gives about 20 nA more output
+* current at balance than with 1 um detectors, some 2.5 mV of input offset.
 xsd ds ib vdd vdd sg13_lv_pmos w=30u l=2u ng=6 $ 0.6 ib for the pull-down
 xdet bd fb ds vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ wide, so it fires with fb on the tail at 1.05 V inputs, ss_cold
 xbd bd bd vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror diode

@@ -49,7 +49,7 @@ def table(limits_path, values_path):
         drawn = sorted(entry[0] for where, entry in measured.items() if where.startswith("tt sample "))
         summary = [(where, entry[0]) for where, entry in measured.items() if where.startswith("tt, ")]
         if row.get("statistic") and summary:
-            cells[0] = f"{summary[0][1]:.4g} ({summary[0][0][4:]})"
+            cells[0] = f"{summary[0][1]:.4g} ({summary[0][0].removeprefix('tt, ')})"
         elif row.get("samples") and drawn:
             cells[0] = f"{drawn[0]:.4g} to {drawn[-1]:.4g}, {len(drawn)} samples"
         if not measured:

@@ -39,7 +39,7 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0 (73 min wall, 536 CPU-min on 8 cores), on the schematic. The run ended SIGNOFF OPEN. The tables are printed by `python3 -m makvic.results LIMITS build/signoff/makvic/spec/values.csv` from that run. A mismatch row shows the range of its 20 samples at tt, or its statistic.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0 (73 min wall, 536 CPU-min on 8 cores), on the schematic. The run ended SIGNOFF OPEN. A second whole run on b52ea4c, which changes only docs, the results table and the plots, gave an identical values.csv (77 min wall). The tables are printed by `python3 -m makvic.results LIMITS build/signoff/makvic/spec/values.csv` from that run. A mismatch row shows the range of its 20 samples at tt, or its statistic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
