@@ -6,15 +6,16 @@ PYTHON ?= python3
 PLOT_RUN ?= $(RUNS)
 JOBS ?= 4
 CROSSINGS := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CORE := integrator trim_array comp latch
 CROSSING_BENCHES := bias_startup stability trim integrator_mirror comp window_shrink midcode
 
-.PHONY: setup channel sim sizing lowend crossings test pytest signoff plots clean
+.PHONY: setup channel sim sizing lowend crossings layout rules test pytest signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # MAIN JOB
-channel: setup
+channel: setup layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
@@ -34,6 +35,14 @@ sizing:
 	$(PYTHON) bench/sizing/gmid.py
 	$(PYTHON) bench/sizing/comp_delay.py
 
+# DRAWN CORE
+layout:
+	$(PYTHON) -m layout.draw
+
+rules: layout
+	$(PYTHON) -m layout.rules $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
+	$(PYTHON) -m layout.trim_array build/gds/trim_array.gds
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -46,7 +55,7 @@ signoff:
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: setup pytest signoff
+test: setup layout pytest rules signoff
 
 plots:
 	$(PYTHON) -m pip install -q matplotlib
