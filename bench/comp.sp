@@ -53,7 +53,7 @@ set num_threads=1
 save v(vdd) v(rampf_s) v(vhs) v(vls) v(sbs) v(rbs) v(phs) v(pls) v(g3cs) v(g4cs) v(vcpss) v(vcnss) v(xs.xlatch.q)
 save v(rampf_f) v(vhf) v(vlf) v(sbf) v(rbf) v(phf) v(plf) v(g3cf) v(g4cf) v(vcpsf) v(vcnsf) v(xf.xlatch.q)
 save v(xs.xhigh.td1) v(xs.xlow.td1) v(xs.xlow.ready) v(xs.xhigh.ready) v(xf.xlow.ready) v(xf.xhigh.ready)
-save @n.xs.xhigh.xtail1.nsg13_lv_pmos[ids] @n.xs.xlow.xtail1.nsg13_lv_pmos[ids]
+save v(xs.xhigh.d1) v(xs.xhigh.d2) v(xs.xlow.d1) v(xs.xlow.d2)
 save i(vddhs) i(vddls) i(vddhf) i(vddlf) i(vref) i(v.xs.vramp)
 tran 0.5n 2.9u
 
@@ -172,16 +172,18 @@ meas tran tvh find vdhi at=sb2s
 meas tran tvl find vdlo at=rbs_
 
 * PAIR AND CELL CURRENT, SETTLED AND POWERED, JUST BEFORE THE CROSSINGS
-let ith = @n.xs.xhigh.xtail1.nsg13_lv_pmos[ids]
-let itl = @n.xs.xlow.xtail1.nsg13_lv_pmos[ids]
+* The extracted comparator has no device names, so the pair current is read as the sum of
+* the two load voltages, which is the tail current times the rppd load.
+let ith = v(xs.xhigh.d1) + v(xs.xhigh.d2)
+let itl = v(xs.xlow.d1) + v(xs.xlow.d2)
 let tph = xh2s - 20n
 let tpl = xls - 20n
 meas tran ihfin find ith at=tph
 meas tran ilfin find itl at=tpl
 meas tran icellh find i(vddhs) at=tph
 meas tran icelll find i(vddls) at=tpl
-let ipair_hi = ihfin*1e6
-let ipair_lo = ilfin*1e6
+let vload_hi = ihfin
+let vload_lo = ilfin
 let icomp_hi = -icellh*1e6
 let icomp_lo = -icelll*1e6
 
@@ -217,8 +219,8 @@ end
 
 echo "tail_vds_hi_v = $&tvh"
 echo "tail_vds_lo_v = $&tvl"
-echo "i_pair_hi_ua = $&ipair_hi"
-echo "i_pair_lo_ua = $&ipair_lo"
+echo "v_load_hi_v = $&vload_hi"
+echo "v_load_lo_v = $&vload_lo"
 echo "i_comp_hi_ua = $&icomp_hi"
 echo "i_comp_lo_ua = $&icomp_lo"
 echo "comp_delay_hi_slow_ns = $&comp_hi_slow"

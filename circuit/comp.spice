@@ -82,7 +82,4 @@ xinv1p hb h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on h
 xinv1n hb h vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ light load on h
 xinv2p out hb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the latch input and 12 fF of route
 xinv2n out hb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the latch input and 12 fF of route
-
-* WIRE LOAD
-xwire out vss cparasitic c=12f $ route to the latch, about 60 um
 .ends comp

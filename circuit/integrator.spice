@@ -21,7 +21,4 @@ xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * minimum width and longer l for little ramp leakage, gate below both terminals when off
 xpre ramp enb vpre vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
-* WIRING
-* ramp route through the core, about 100 um
-xcramp ramp vss cparasitic c=20f
 .ends integrator

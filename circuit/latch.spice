@@ -89,13 +89,4 @@ xf2n fout fn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xdecp vcps vdd cap_cmim w=36u l=36u
 xdecn vcns vss cap_cmim w=36u l=36u
 
-* WIRE LOADS
-* cascode gates route about 100 um to the integrator
-xw3c g3c vss cparasitic c=20f
-xw3d g3d vss cparasitic c=20f
-xw4c g4c vss cparasitic c=20f
-xw4d g4d vss cparasitic c=20f
-xwph pwr_hi vss cparasitic c=12f
-xwpl pwr_lo vss cparasitic c=12f
-xwf fout vss cparasitic c=20f
 .ends latch

@@ -33,16 +33,12 @@ xcf22 ramp vss cap_cmim w=9.12u l=9.12u
 xc0_0 ramp b0 cap_cmim w=9.12u l=9.12u
 * 2 um a unit, 430 Ohm times 126 fF is 0.05 ns at ss_cold, drain adds about 3 fF to an off unit
 xs0 b0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* bottom plate to substrate and its route, about 1 fF a unit
-xcb0 b0 vss cparasitic c=1f
 
 * bit 1, 2 units
 xc1_0 ramp b1 cap_cmim w=9.12u l=9.12u
 xc1_1 ramp b1 cap_cmim w=9.12u l=9.12u
 * one 2 um finger a unit, same time constant as bit 0
 xs1 b1 trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* bottom plate to substrate and its route, about 1 fF a unit
-xcb1 b1 vss cparasitic c=2f
 
 * bit 2, 4 units
 xc2_0 ramp b2 cap_cmim w=9.12u l=9.12u
@@ -51,8 +47,6 @@ xc2_2 ramp b2 cap_cmim w=9.12u l=9.12u
 xc2_3 ramp b2 cap_cmim w=9.12u l=9.12u
 * one 2 um finger a unit, same time constant as bit 0
 xs2 b2 trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* bottom plate to substrate and its route, about 1 fF a unit
-xcb2 b2 vss cparasitic c=4f
 
 * bit 3, 8 units
 xc3_0 ramp b3 cap_cmim w=9.12u l=9.12u
@@ -65,8 +59,6 @@ xc3_6 ramp b3 cap_cmim w=9.12u l=9.12u
 xc3_7 ramp b3 cap_cmim w=9.12u l=9.12u
 * one 2 um finger a unit, same time constant as bit 0
 xs3 b3 trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-* bottom plate to substrate and its route, about 1 fF a unit
-xcb3 b3 vss cparasitic c=8f
 
 * bit 4, 16 units
 xc4_0 ramp b4 cap_cmim w=9.12u l=9.12u
@@ -87,10 +79,5 @@ xc4_14 ramp b4 cap_cmim w=9.12u l=9.12u
 xc4_15 ramp b4 cap_cmim w=9.12u l=9.12u
 * one 2 um finger a unit, same time constant as bit 0
 xs4 b4 trim4 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
-* bottom plate to substrate and its route, about 1 fF a unit
-xcb4 b4 vss cparasitic c=16f
 
-* WIRING
-* ramp route across the array
-xcramp ramp vss cparasitic c=20f
 .ends trim_array
