@@ -28,8 +28,8 @@ xon1 ib_n1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA for aux1, three copie
 xon2 ib_n2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA for OTA1, copy of xm1
 xop1 ib_p1 nb vss vss sg13_lv_nmos w=8.4u l=2u ng=3 $ 3 uA for aux2, three copies of xm1, attenuator loop above the main crossover
 xop2 ib_p2 nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 $ 1 uA for OTA2, copy of xm1
-xohi ib_hi nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
-xolo ib_lo nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4 $ 4 uA, four fingers of xm1
+xohi ib_hi nb vss vss sg13_lv_nmos w=22.4u l=2u ng=8 $ 8 uA, eight fingers of xm1
+xolo ib_lo nb vss vss sg13_lv_nmos w=22.4u l=2u ng=8 $ 8 uA, eight fingers of xm1
 
 * CASCODE GATE LINES
 * T3C and T4C copy T1C and T2C by gate voltage, so each driver rail is the converter's own

@@ -6,13 +6,13 @@ xpwrp pwrb pwr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives five switches and
 xpwrn pwrb pwr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic only
 
 * BIAS
-* Every tail is a copy of the ib diode in 2 um fingers at 0.5 um, ib 4 uA nominal.
-xdiode ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ two fingers, the unit of every tail
-xtail1 td1 ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14 $ 7:1, 29 uA at tt, 1 uA/um leaves 0.1 V of V_DS at VH at ss_cold
-xtail2 td2 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1
-xtail3 td3 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1
-xtail4 td4 ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 4:1, the converter slews the output
-xsrc td5 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 2:1, the current of one side of the converter
+* Every tail is a copy of the ib diode in 2 um fingers at 0.5 um, ib 8 uA nominal.
+xdiode ib ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 8 uA, its gm takes back the kick of the tail drains on ib in half the time
+xtail1 td1 ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14 $ 3.5:1, 29 uA at tt, 1 uA/um leaves 0.1 V of V_DS at VH at ss_cold
+xtail2 td2 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 1:1
+xtail3 td3 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 1:1
+xtail4 td4 ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 2:1, the converter slews the output
+xsrc td5 ib vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 1:1, the current of one side of the converter
 * switches at the tail drains, so the tail gates and ib never move
 xsw1 cs1 pwrb td1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ 5 mV at 30 uA
 xsw2 cs2 pwrb td2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ logic size, the later stages have ample room
@@ -68,7 +68,7 @@ xholdr h ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * READY
 * Ready rises only while pwr is high and ib carries current: a 1:1 copy of the diode
 * charges rd against a keeper that is always on, so rd is low whenever ib is dead.
-xrdsrc rd ib pwr vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ equal to xdiode, draws nothing while off
+xrdsrc rd ib pwr vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ equal to xdiode, draws nothing while off
 xrdrst rd pwrb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ reset while off
 xrdkeep rd vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ long and narrow, well below the copy at ss_cold
 xrdcap vss rd vss vss sg13_lv_nmos w=2u l=1u ng=1 $ gate capacitance, ready 8 ns after pwr at ss_cold

@@ -25,7 +25,7 @@ xcf19 ramp vss cap_cmim w=9.12u l=9.12u
 xcf20 ramp vss cap_cmim w=9.12u l=9.12u
 xcf21 ramp vss cap_cmim w=9.12u l=9.12u
 xcf22 ramp vss cap_cmim w=9.12u l=9.12u
-* The unit size centres the mid-code sensitivity near 10 MHz/V at tt with N = 29,
+* The unit size centres the mid-code sensitivity near 10 MHz/V at tt,
 * so that ss_cold and ff_hot keep room to the 25% band on either side
 
 * TRIM BITS

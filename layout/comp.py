@@ -304,7 +304,7 @@ def draw(block):
         return Device(b, router, "pmos", w, l, ng, x, y, strips, gate, side="bottom").mos.x1 + 0.7
 
     # ready source and its inverters above the ready chain
-    x = pmos("4u", "0.5u", 2, 8.4, py3, ["pwr", "rd", "pwr"], "ib")
+    x = pmos("8u", "0.5u", 4, 8.4, py3, ["pwr", "rd", "pwr", "rd", "pwr"], "ib")
     x = pmos("0.3u", "0.13u", 1, x, py3, ["rdb", "vdd"], "rd")
     x = pmos("0.3u", "0.13u", 1, x, py3, ["ready", "vdd"], "rdb")
 
@@ -434,22 +434,22 @@ def draw(block):
     Device(b, router, "pmos", "0.15u", "10u", 1, x, py2, ["cs1", "vdd"], "vss", side="bottom")
 
     # TAIL BANK
-    # One 36-finger device in 2 um fingers with a dummy at each end. Each drain strip serves two
-    # fingers. The diode sits near the middle between its 2:1 copies, tail1 is split over both ends.
+    # One 38-finger device in 2 um fingers with a dummy at each end. Each drain strip serves two
+    # fingers. The diode sits near the middle between its 1:1 copies, tail1 is split over both ends.
     py1 = 32.5
     dummy(b, "pmos", "2u", "0.5u", 1.0, py1, 0, "bottom")
-    bank = b.mos("pmos", "72u", "0.5u", 36, 1.88, py1)
-    dummy(b, "pmos", "2u", "0.5u", 1.88 + 31.68, py1, 1, "bottom")
-    drains = ["td1"] * 4 + ["td4"] * 4 + ["td2"] * 2 + ["ib"] + ["td3"] * 2 + ["td5"] * 2 + ["td1"] * 3
+    bank = b.mos("pmos", "76u", "0.5u", 38, 1.88, py1)
+    dummy(b, "pmos", "2u", "0.5u", 1.88 + 33.44, py1, 1, "bottom")
+    drains = ["td1"] * 4 + ["td4"] * 4 + ["td2"] * 2 + ["ib"] * 2 + ["td3"] * 2 + ["td5"] * 2 + ["td1"] * 3
     ib_bar = bank.gate("bottom")
     mid = py1 + 1.0
     for sx, net in zip(bank.odd(), drains):
         router.pin(net, bank.strips[sx], mid, "down")
     router.pin("ib", bank.strips[2 * drains.index("ib") + 1], middle(ib_bar)[1], "down")
     rail = bank.rail(bank.even(), side="top")
-    b.rect(METAL[1], 1.0, rail[1], 34.74, ntap[1] + 0.1)
+    b.rect(METAL[1], 1.0, rail[1], 36.5, ntap[1] + 0.1)
     router.pin("vdd", bank.strips[0], mid, "down")
-    router.pin("vdd", bank.strips[36], mid, "down")
+    router.pin("vdd", bank.strips[38], mid, "down")
 
     # VSS ANCHORS
     for device, strip in ((n["mirror"], 1), (n["rdcap"], 0)):

@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * BIAS
-* 4 uA into an NMOS diode and its copy sinks ib, as xohi does in the bias block
-iref vdd nb 4u
-xref nb nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4
-xsink ib nb vss vss sg13_lv_nmos w=11.2u l=2u ng=4
+* 8 uA into an NMOS diode and its copy sinks ib, as xohi does in the bias block
+iref vdd nb 8u
+xref nb nb vss vss sg13_lv_nmos w=22.4u l=2u ng=8
+xsink ib nb vss vss sg13_lv_nmos w=22.4u l=2u ng=8
 
 * INPUTS AT VH
 * inp 5 mV below inn, the inactive side as the high comparator wakes below VH
