@@ -27,14 +27,16 @@ xt1 x1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 xt1c va vcp x1 vdd sg13_lv_pmos w=48u l=0.5u ng=8
 fid1 va vss vsense 1
 vvat vat vss {0.6+vd/4}
-bgp gp vss v={vdd/2+vdd/2*tanh(300*(v(va)-v(vat)))}
+* The small linear term keeps the servo's slope where tanh saturates. Without it the operating
+* point with the extracted integrator at ff_hot stopped with gn on vss and T2 off.
+bgp gp vss v={vdd/2+vdd/2*tanh(300*(v(va)-v(vat)))+0.05*(v(va)-v(vat))}
 * the servo's only pole, so the loop settles in a few ns without stiffness
 cva va vss 100p
 xt2c vb vcn x2 vss sg13_lv_nmos w=16u l=0.5u ng=4
 xt2 x2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4
 fid2 vdd vb vsense 1
 vvbt vbt vss {0.6-vd/4}
-bgn gn vss v={vdd/2+vdd/2*tanh(300*(v(vb)-v(vbt)))}
+bgn gn vss v={vdd/2+vdd/2*tanh(300*(v(vb)-v(vbt)))+0.05*(v(vb)-v(vbt))}
 cvb vb vss 100p
 * charging at VL and VH, with g3c and g4d on the rails, g3d at vdd and g4c at vss
 xchl gp gn vcps vdd vss vcns rchl en vpre vdd vss integrator
