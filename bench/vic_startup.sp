@@ -62,18 +62,31 @@ foreach vdv 0.05 0.5 0.9
   let vfin = ve[npts-1]
   let i1fin = i1[npts-1]
   let i2fin = i2[npts-1]
+  * START OF EACH SIDE
+  * the last time after en that a sense is below 10% of its rise from the off level, so
+  * leakage before en and displacement spikes at the edge do not count as a start
+  let k = 0
+  let i1off = 0
+  let i2off = 0
+  while time[k] < 0.2u
+    let i1off = i1[k]
+    let i2off = i2[k]
+    let k = k + 1
+  end
+  let i1th = i1off + 0.1*(i1fin - i1off)
+  let i2th = i2off + 0.1*(i2fin - i2off)
   let k = 0
   let tset = 0
-  let t1 = 0
-  let t2 = 0
+  let t1 = 0.2u
+  let t2 = 0.2u
   while k < npts
     if abs(ve[k] - vfin) > 0.01*vfin
       let tset = time[k]
     end
-    if t1 = 0 and i1[k] > 0.1*i1fin
+    if time[k] > 0.2u and i1[k] < i1th
       let t1 = time[k]
     end
-    if t2 = 0 and i2[k] > 0.1*i2fin
+    if time[k] > 0.2u and i2[k] < i2th
       let t2 = time[k]
     end
     let k = k + 1
