@@ -7,7 +7,7 @@ make channel        # set up, then run the whole channel at typical and print it
 make test           # pytest, then signoff run on every configuration in signoff/
 ```
 
-The project needs `ngspice` (45) and `signoff` on the path, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `.ci/run` prints.
+The project needs `ngspice` (45), `klayout` and `signoff` on the path, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which `.ci/run` prints.
 
 ## Design
 
@@ -34,6 +34,8 @@ The channel follows the rail-to-rail differential converter of Azcona et al., "A
 | comp | circuit/comp.spice | PMOS-input continuous-time comparator, power-switched |
 | latch | circuit/latch.spice | NAND RS latch, cascode-gate drivers, comparator power, fout buffer |
 | channel | circuit/channel.spice | all of the above, no devices of its own |
+
+The core of integrator, trim_array, comp and latch is drawn by short gdstk scripts in layout/ from the kit's PCells (`make layout` writes build/gds/). Each drawn block has its own configuration in signoff/ with DRC, LVS, C-only extraction and one row on the block alone, and the channel rows run on their extracted netlists. doc/layout.md describes the drawing and its checks.
 
 Ports and conventions are in doc/blocks.md, the review of the plan in doc/design_review.rst, and the design failures met on the way in doc/failures/.
 

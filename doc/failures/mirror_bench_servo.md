@@ -5,3 +5,9 @@ The integrator_mirror bench holds each T1 and T2 reference at its va or vb level
 - Failure: with a linear controlled source of gain 1e4, the operating point put gp at 4706 V and read T3 at 170 times T1. With the servo bounded by a tanh to the supply range, the operating point was right but the transient ran for over 10 minutes without finishing, so we stopped it.
 - Cause: an unbounded source lets the solver find points far outside the models' range. The bounded servo had no capacitance of its own, so its loop closed through the few tens of fF on va and vb, with a time constant near 1 ps.
 - Fix: the servo is bounded to 0 to vdd and 100 pF on va and vb is the loop's one pole. The bench now runs in about 10 s at each corner.
+
+## Later, on the extracted integrator
+
+- Failure: with the drawn integrator in the bench, the operating point at ff_hot put gn on vss and vb at 0.097 V, and read T4 78.5% below T2 at 0.05 V. At ss_cold the operating point did not converge. The schematic gave 4.18% and 1.58% there.
+- Cause: where tanh saturates its slope is zero, so once a Newton step lands there the servo gives the solver no direction back. Which side the solver lands on depends on the netlist, here on the extracted dummies and junction areas. The same 78.5% at 1.1 uA appears in the crossings of doc/crossings.md at ff with 1.08 V, so that figure was the bench and not the integrator.
+- Fix: each servo adds 0.05 times its error to the tanh, which moves the gate by about 0.3 mV at balance and leaves a slope everywhere. `signoff sim signoff/makvic.toml integrator_mirror --corner CORNER --samples 0` on e13d32d with the extracted integrator gives 1.84% (tt), 1.57% (ss_cold) and 4.17% (ff_hot), as on the schematic.
