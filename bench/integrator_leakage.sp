@@ -22,13 +22,15 @@ xt1 x1 gp vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 xt1c va vcp x1 vdd sg13_lv_pmos w=48u l=0.5u ng=8
 iid1 va vss {id}
 vvat vat vss 0.825
-bgp gp vss v={vdd/2+vdd/2*tanh(300*(v(va)-v(vat)))}
+* The small linear term keeps the servo's slope where tanh saturates, so the operating point
+* cannot stop with a gate on a rail (the extracted integrator did so at ss_cold).
+bgp gp vss v={vdd/2+vdd/2*tanh(300*(v(va)-v(vat)))+0.05*(v(va)-v(vat))}
 cva va vss 100p
 xt2c vb vcn x2 vss sg13_lv_nmos w=16u l=0.5u ng=4
 xt2 x2 gn vss vss sg13_lv_nmos w=16u l=1u ng=4
 iid2 vdd vb {id}
 vvbt vbt vss 0.375
-bgn gn vss v={vdd/2+vdd/2*tanh(300*(v(vb)-v(vbt)))}
+bgn gn vss v={vdd/2+vdd/2*tanh(300*(v(vb)-v(vbt)))+0.05*(v(vb)-v(vbt))}
 cvb vb vss 100p
 
 * RAMP SOURCES

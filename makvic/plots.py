@@ -22,6 +22,15 @@ def corner_entry(corner):
     return corners[corner]
 
 
+def netlist(runs, corner):
+    path = os.path.join(runs, "linearity", corner, "cells.spice")
+    if not os.path.exists(path):
+        raise MeasureError(f"no {path}")
+    with open(path) as handle:
+        extracted = [line.split()[1].rstrip(",") for line in handle if line.startswith("* ") and "extracted by" in line]
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+
+
 def transfer(runs, corner, output):
     folder = os.path.join(runs, "linearity", corner)
     entry = corner_entry(corner)
@@ -32,7 +41,7 @@ def transfer(runs, corner, output):
     values = numpy.array([result[value][0] for value in inputs]) / 1e6
     slope, intercept = line_fit(inputs, values)
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(4.5, 4.5), sharex=True, height_ratios=[2, 1])
-    top.plot(inputs, values, "o", label=f"schematic, {corner}")
+    top.plot(inputs, values, "o", label=f"{netlist(runs, corner)}, {corner}")
     top.plot(inputs, slope * inputs + intercept, "-", linewidth=0.8, label=f"fit {slope:.3f} MHz/V")
     top.set_ylabel("f (MHz)")
     top.legend(fontsize=8)
