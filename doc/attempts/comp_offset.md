@@ -28,6 +28,14 @@ From the kit's mismatch cards (3.9 mV um for the NMOS and 2.2 mV um for the PMOS
 | converter and its mirror | 1u/0.13u PMOS, 1u/0.2u NMOS, after about 25 | 0.6 mV |
 | sum | | 2.2 mV |
 
-## Next step
+## Attempts
 
-The second stage is the largest share. In the sizing runs (cell alone, ideal ib of 4.1 uA, see the note on the loop delay) a 4u/0.25u second-stage pair put the delay at 3.6 mV/ns from 1.90 to 2.16 ns at tt, and 2u/0.2u in the third stage as well to 2.39 ns. By the table above they bring the sum to about 1.8 and 1.7 mV. We kept the faster cell, since the loop delay misses its aim by more. Neither change has been run for mismatch.
+| Attempt | Change | offset_mv sigma, 20 samples at tt | Nominal offset_mv at tt | comp_loop_residual (tt, ss_cold, ff_hot) | comp_wake (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| before, whole run of `.ci/run` on 4adcd36 | | 2.011 mV | | 0.074, 0.350, 0.105 ns | 5.60, 7.50, 4.83 ns |
+| 1 | second stage pair 4u/0.25u, redrawn | 2.031 mV | 0.96 mV | 0.272, 0.658, 0.180 ns | 5.50, 7.51, 4.83 ns |
+
+Attempt 1 was drawn (`make layout`, then `signoff run signoff/comp.toml` gave SIGNOFF PASS) and run with the comparator extracted, by `signoff sim signoff/makvic.toml comp --corner tt --samples 20 -j 3 --out /work/runs/comp_A1_mm` and the same at ss_cold and ff_hot (run comp_A1_corners, stopped once those two corners had their figures). It did not lower the sigma at all. The larger pair slows the second stage, which moved the nominal offset at 0.2 mV/ns to 0.96 mV and left 0.66 ns of residual at ss_cold, against 0.45 ns at most. Two of the 20 samples (6 and 12) gave a loop residual near 30 ns, a missed trip in one slice. We reverted the change.
+
+The table of shares above is therefore wrong about the second stage. Its pair is not the largest share, and a next attempt needs the shares measured, one stage's mismatch at a time, before a device is resized.
+
