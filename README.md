@@ -41,28 +41,28 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0 (73 min wall, 536 CPU-min on 8 cores), on the schematic. The run ended SIGNOFF OPEN. A second whole run on b52ea4c, which changes only docs, the results table and the plots, gave an identical values.csv (77 min wall). The tables are printed by `python3 -m makvic.results LIMITS build/signoff/makvic/spec/values.csv` from that run. A mismatch row shows the range of its 20 samples at tt, or its statistic.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit 87316d0 (2729 s wall on 8 cores, 19776 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | 3.75 to 6.25 MHz | 4.927 |  |  | 4.927 at tt | schematic | met |
-| function | 3.75 to 6.25 MHz | 4.927 | 4.12 | 5.947 | 5.947 at ff_hot | schematic | met |
+| function_typical | 3.75 to 6.25 MHz | 4.809 |  |  | 4.809 at tt | schematic | met |
+| function | 3.75 to 6.25 MHz | 4.809 | 4.03 | 5.783 | 4.03 at ss_cold | schematic | met |
 | sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode | 7.5 to 12.5 MHz/V | 10.04 | 8.273 | 12.15 | 12.15 at ff_hot | schematic | met |
-| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.813 to 10.4, 20 samples |  |  | 10.4 at tt sample 10 | schematic | met |
-| offset_before_trim | reported kHz | -38.85 | -12.8 | -68.78 | -68.78 at ff_hot | schematic | reported, stretch |
-| trim_span | at least 25 % | 26.69 | 26.76 | 26.45 | 26.45 at ff_hot | schematic | met |
-| linearity | at most 1 % FS | 0.3617 | 0.5488 | 0.3569 | 0.5488 at ss_cold | schematic | met |
-| linearity_stretch | at most 0.25 % FS | 0.3617 | 0.5488 | 0.3569 | 0.5488 at ss_cold | schematic | missed, stretch |
-| vcm_rejection | at most 1 % | 0.6607 |  |  | 0.6607 at tt | schematic | met |
-| startup | at most 2 us | 1.77 | 3.794 | 2.122 | 3.794 at ss_cold | schematic | missed |
+| sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.818 | 8.076 | 11.85 | 8.076 at ss_cold | schematic | met |
+| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.531 to 10.12, 20 samples |  |  | 9.531 at tt sample 11 | schematic | met |
+| offset_before_trim | reported kHz | -41.31 | -11.2 | -71.6 | -71.6 at ff_hot | schematic | reported, stretch |
+| trim_span | at least 25 % | 25.67 | 25.85 | 25.31 | 25.31 at ff_hot | schematic | met |
+| linearity | at most 1 % FS | 0.422 | 0.3674 | 0.4362 | 0.4362 at ff_hot | schematic | met |
+| linearity_stretch | at most 0.25 % FS | 0.422 | 0.3674 | 0.4362 | 0.4362 at ff_hot | schematic | missed, stretch |
+| vcm_rejection | at most 1 % | 0.6602 |  |  | 0.6602 at tt | schematic | met |
+| startup | at most 2 us | 1.666 | 3.799 | 2.536 | 3.799 at ss_cold | schematic | missed |
 | calibration_time | at most 400 us |  |  |  | | | not measured |
-| power | at most 0.5 mW | 0.2178 |  |  | 0.2178 at tt | schematic | met |
+| power | at most 0.5 mW | 0.2283 |  |  | 0.2283 at tt | schematic | met |
 | phase_margin_main_n | at least 45 deg | 61.97 | 70.6 | 58.87 | 58.87 at ff_hot | schematic | met |
-| phase_margin_aux_n | at least 45 deg | 61.1 | 60.83 | 52.58 | 52.58 at ff_hot | schematic | met |
-| phase_margin_main_p | at least 45 deg | 68.96 | 70.68 | 63.53 | 63.53 at ff_hot | schematic | met |
-| phase_margin_aux_p | at least 45 deg | 58.45 | 64.93 | 52.37 | 52.37 at ff_hot | schematic | met |
-| bias_startup | at most 1 us | 0.5005 | 0.5776 | 0.4354 | 0.5776 at ss_cold | schematic | met |
+| phase_margin_aux_n | at least 45 deg | 61.1 | 60.83 | 52.53 | 52.53 at ff_hot | schematic | met |
+| phase_margin_main_p | at least 45 deg | 68.93 | 70.66 | 63.48 | 63.48 at ff_hot | schematic | met |
+| phase_margin_aux_p | at least 45 deg | 58.38 | 64.88 | 52.36 | 52.36 at ff_hot | schematic | met |
+| bias_startup | at most 1 us | 0.5548 | 0.6287 | 0.4791 | 0.6287 at ss_cold | schematic | met |
 | model_agreement | at most 1 % |  |  |  | | | not measured |
 | logic_bench | at most 0 |  |  |  | | | not measured |
 | logic_reset | at most 0 |  |  |  | | | not measured |
@@ -74,18 +74,18 @@ The rows of our own, from the block benches in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| integrator_leakage | at most 70 nA | 0.9797 | 0.0795 | 25.66 | 25.66 at ff_hot | schematic | met |
-| integrator_mirror | at most 1 % | 1.839 | 1.575 | 4.175 | 4.175 at ff_hot | schematic | missed |
+| integrator_leakage | at most 70 nA | 0.8339 | 0.07829 | 25.98 | 25.98 at ff_hot | schematic | met |
+| integrator_mirror | at most 1 % | 1.838 | 1.575 | 4.169 | 4.169 at ff_hot | schematic | missed |
 | window_settle | at most 1 us | 0.7893 | 0.9397 | 0.654 | 0.9397 at ss_cold | schematic | met |
-| comp_wake | at most 15 ns | 11.29 | 13.81 | 10.61 | 13.81 at ss_cold | schematic | met |
-| comp_loop_residual | at most 0.45 ns | 0.08751 | 0.2964 | 0.06922 | 0.2964 at ss_cold | schematic | met |
-| comp_offset | at most 2 mV | 2.236 (sigma of 20 samples) |  |  | 2.236 at tt, sigma of 20 samples | schematic | missed |
-| vic_startup_settle | at most 1 us | 2.333 | 4.529 | 1.796 | 4.529 at ss_cold | schematic | missed |
-| vic_startup_order | at least 0 ns | -56.57 | -388.5 | -200 | -388.5 at ss_cold | schematic | missed |
-| vic_recovery | at most 2 us | 3.184 | 6.994 | 1.734 | 6.994 at ss_cold | schematic | missed |
+| comp_wake | at most 15 ns | 5.602 | 7.5 | 4.833 | 7.5 at ss_cold | schematic | met |
+| comp_loop_residual | at most 0.45 ns | 0.07352 | 0.3499 | 0.1047 | 0.3499 at ss_cold | schematic | met |
+| comp_offset | at most 2 mV | 2.011 (sigma of 20 samples) |  |  | 2.011 at tt, sigma of 20 samples | schematic | missed |
+| vic_startup_settle | at most 1 us | 2.235 | 4.447 | 1.339 | 4.447 at ss_cold | schematic | missed |
+| vic_startup_order | at least 0 ns | -47.99 | 89.79 | -52.54 | -52.54 at ff_hot | schematic | missed |
+| vic_recovery | at most 2 us | 3.185 | 6.996 | 1.732 | 6.996 at ss_cold | schematic | missed |
 | vic_offset_sigma | at most 3 mV | 2.862 (sigma of 20 samples) |  |  | 2.862 at tt, sigma of 20 samples | schematic | met |
 
-Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on b77fbe4 and are in doc/crossings.md, with their misses on signoff/pending. `make lowend` on d229cd0 (JOBS=7, 13.5 min wall) gave 0.427 to 0.512 MHz at 0.05 V over the 20 seeds, every seed oscillating.
+Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. `make lowend JOBS=7` ran on 87316d0 with the core extracted (8 min wall) and gave 0.415 to 0.516 MHz at 0.05 V over the 20 seeds, every seed oscillating.
 
 ## Benches
 
@@ -103,4 +103,12 @@ Simulations use `method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 chg
 
 ## Not built yet
 
-The calibration logic, the model and the drawn core are not built yet, nor three of the four planted faults. Their rows stand on signoff/pending with the reason. The planted circuit fault that is built, tests/faults/trim_msb_gate.patch, wires the switch of the 16-unit trim bit to trim3, and signoff's faults check requires the trim span row to fail with it.
+The calibration logic, its flow and the model are not built yet, and with them the calibrated sensitivity, the calibration time and the two planted faults that come with them (a circuit slip that moves a model figure and a logic slip). Their rows stand on signoff/pending with the reason.
+
+Three planted faults are built, each a patch that signoff applies to a copy:
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| miller_digit | signoff/makvic.toml | Miller capacitor of the upper main loop typed 3.2 um for 32 um | phase_margin_main_n |
+| integrator_vdd_via | signoff/integrator.toml | via stack of the T4D vdd riser left out of the drawing | LVS |
+| trim_msb_gate | signoff/trim_array.toml | switch of the 16-unit trim bit gated by trim3 in the schematic | LVS |

@@ -2,7 +2,7 @@
 
 MAKVIC converts a differential voltage of 0.05 to 0.9 V into a square wave of 10 MHz/V for a counter. An attenuating V-I converter keeps both ends of its 25 kOhm conversion resistor at the input common mode while it halves the input, a steered bidirectional integrator charges a 5-bit trimmed capacitor, and a window comparator on a 0.5 V reference reverses the current at 0.475 V and 0.275 V. It runs from 1.08 to 1.32 V over -40 to 105 C on IHP SG13G2.
 
-This edition covers the channel on schematics at the three corners, in a 20-sample mismatch run and at the crossings of doc/crossings.md. The calibration logic, the model and the drawn core are not built yet.
+This edition covers the channel at the three corners, in a 20-sample mismatch run and at the crossings of doc/crossings.md, with the core of integrator, trim_array, comp and latch drawn and simulated from its extraction (doc/layout.md). The calibration logic and the model are not built yet, and the routes between the drawn blocks are not drawn.
 
 ## Pins
 
@@ -15,28 +15,28 @@ This edition covers the channel on schematics at the three corners, in a 20-samp
 | vref | input | 0.5 V | threshold reference, 100 kOhm load |
 | cal | input | CMOS | 1 selects the calibration reference |
 | trim4 to trim0 | input | CMOS | capacitor code, 16 is mid-code, a higher code gives a lower frequency |
-| fout | output | CMOS, 50 fF | square wave, duty 50.1 to 50.3% at 0.5 V at the three corners |
+| fout | output | CMOS, 50 fF | square wave, duty 50.27 to 50.34% at 0.5 V at the three corners |
 
 ## Characteristics
 
-Each figure comes from the whole run of `.ci/run` on a fresh clone of commit d229cd0, on the schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Start-up is missed at ss_cold and ff_hot and stands on the pending list.
+Each figure comes from the whole run of `.ci/run` on a fresh clone of commit 87316d0, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Integrator, trim_array, comp and latch are simulated from their C-only extraction, the other blocks from their schematics. Start-up is missed at ss_cold and ff_hot and stands on the pending list.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Output frequency | 0.5 V, mid-code | 4.927 | 4.12 | 5.947 | MHz | 3.75 to 6.25 |
-| Sensitivity before trim | 0.1 to 0.9 V, mid-code | 10.04 | 8.273 | 12.15 | MHz/V | 7.5 to 12.5 |
-| Offset before trim | mid-code | -38.9 | -12.8 | -68.8 | kHz | reported |
-| Trim span | smaller of up and down | 26.69 | 26.76 | 26.45 | % | at least 25 |
-| Linearity error | 0.05 to 0.9 V, best-fit line | 0.362 | 0.549 | 0.357 | % FS | at most 1 |
-| Start-up | first valid edge after en, worst of 0.05, 0.5, 0.9 V | 1.77 | 3.79 | 2.12 | us | at most 2 |
+| Output frequency | 0.5 V, mid-code | 4.809 | 4.030 | 5.783 | MHz | 3.75 to 6.25 |
+| Sensitivity before trim | 0.1 to 0.9 V, mid-code | 9.818 | 8.076 | 11.85 | MHz/V | 7.5 to 12.5 |
+| Offset before trim | mid-code | -41.3 | -11.2 | -71.6 | kHz | reported |
+| Trim span | smaller of up and down | 25.67 | 25.85 | 25.31 | % | at least 25 |
+| Linearity error | 0.05 to 0.9 V, best-fit line | 0.422 | 0.367 | 0.436 | % FS | at most 1 |
+| Start-up | first valid edge after en, worst of 0.05, 0.5, 0.9 V | 1.67 | 3.80 | 2.54 | us | at most 2 |
 | Phase margin, upper main loop | lowest of 0.05, 0.5, 0.9 V | 62 | 70.6 | 58.9 | deg | at least 45 |
-| Phase margin, upper attenuator loop | lowest of 0.05, 0.5, 0.9 V | 61.1 | 60.8 | 52.6 | deg | at least 45 |
-| Phase margin, lower main loop | lowest of 0.05, 0.5, 0.9 V | 69 | 70.7 | 63.5 | deg | at least 45 |
-| Phase margin, lower attenuator loop | lowest of 0.05, 0.5, 0.9 V | 58.5 | 64.9 | 52.4 | deg | at least 45 |
-| Bias start-up | after en and after a slow supply ramp | 0.501 | 0.578 | 0.435 | us | at most 1 |
-| Sensitivity over mismatch | 20 seeds at tt, mid-code | 9.813 to 10.4 | | | MHz/V | 7.5 to 12.5 |
-| Common-mode change | V_CM 0.45 to 0.75 V at 0.5 V | 0.661 | | | % | at most 1 |
-| Power | 0.9 V, every source | 0.218 | | | mW | at most 0.5 |
+| Phase margin, upper attenuator loop | lowest of 0.05, 0.5, 0.9 V | 61.1 | 60.8 | 52.5 | deg | at least 45 |
+| Phase margin, lower main loop | lowest of 0.05, 0.5, 0.9 V | 68.9 | 70.7 | 63.5 | deg | at least 45 |
+| Phase margin, lower attenuator loop | lowest of 0.05, 0.5, 0.9 V | 58.4 | 64.9 | 52.4 | deg | at least 45 |
+| Bias start-up | after en and after a slow supply ramp | 0.555 | 0.629 | 0.479 | us | at most 1 |
+| Sensitivity over mismatch | 20 seeds at tt, mid-code | 9.531 to 10.13 | | | MHz/V | 7.5 to 12.5 |
+| Common-mode change | V_CM 0.45 to 0.75 V at 0.5 V | 0.660 | | | % | at most 1 |
+| Power | 0.9 V, every source | 0.228 | | | mW | at most 0.5 |
 
 ## Transfer curve
 
@@ -44,8 +44,14 @@ Each figure comes from the whole run of `.ci/run` on a fresh clone of commit d22
 
 ![Frequency against input at ss_cold](plots/transfer_ss_cold.png)
 
-Frequency against V_d at mid-code and the error from the best-fit line, bench linearity on circuit/channel.spice at tt and ss_cold, whole run of `.ci/run` on d229cd0. Linearity error 0.36% of full scale at tt and 0.55% at ss_cold.
+![Frequency against input at ff_hot](plots/transfer_ff_hot.png)
+
+Frequency against V_d at mid-code and the error from the best-fit line, bench linearity on circuit/channel.spice with the core extracted, at tt, ss_cold and ff_hot, whole run of `.ci/run` on 87316d0, drawn by `make plots`. Linearity error 0.42%, 0.37% and 0.44% of full scale.
+
+![Drawn core](plots/core_layout.png)
+
+The drawn core, from left to right integrator, trim_array, comp and latch, as written by `make layout` on 0d68887 and rendered by `python3 -m layout.plot`.
 
 ## Operation
 
-After en rises the bias settles in 0.50 us at tt (0.58 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.77 us after enable at 0.05 V and 1.64 us at 0.5 V at tt. At 0.05 V the converter settles slowly, so the first valid edge comes 3.79 us after enable at ss_cold and 2.12 us at ff_hot, and the start-up row is missed there. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.12 pF (code 0) through 5.10 pF (code 16) to 6.96 pF (code 31) at tt, which spans +64% and -27% of gain.
+After en rises the bias settles in 0.55 us at tt (0.63 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.67 us after enable at 0.05 V and 1.61 us at 0.5 V at tt. At 0.05 V the converter settles slowly, so the first valid edge comes 3.80 us after enable at ss_cold and 2.54 us at ff_hot, and the start-up row is missed there. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.29 pF (code 0) through 5.23 pF (code 16) to 7.03 pF (code 31) at tt on the extracted array, which spans +59% and -26% of gain.
