@@ -136,7 +136,7 @@ meas tran istring avg i(vref) from=1.2u to=1.4u
 meas tran iramp avg i(v.xs.vramp) from=1.51u to=1.6u
 let r_total = -2*0.5/istring
 * copy ratio N of the window compensation in vic_core
-let ncopy = 22
+let ncopy = 21
 let c_ramp = -iramp/0.2e6
 let t_comp = 0.12*r_total*c_ramp/ncopy*1e9
 let residual_hi = t0_hi - t_comp

@@ -38,8 +38,8 @@ xloadn d2 vss vss rppd w=0.5u l=31u b=0
 * GAIN STAGES
 * Small PMOS pairs on rhigh loads, gain about 2.5 each. A resistor-loaded node never rests
 * far from its balance, so no stage has to slew back before the crossing.
-xg2p e1 d1 cs2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xg2n e2 d2 cs2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xg2p e1 d1 cs2 vdd sg13_lv_pmos w=3u l=0.18u ng=1 $ 0.54 um2, this pair was the largest offset share at 2u/0.13u
+xg2n e2 d2 cs2 vdd sg13_lv_pmos w=3u l=0.18u ng=1 $ as xg2p
 xr2p e1 vss vss rhigh w=0.5u l=18u b=0
 xr2n e2 vss vss rhigh w=0.5u l=18u b=0
 xg3p f1 e1 cs3 vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -51,8 +51,8 @@ xrza2 ga2s za2 vss rppd w=1u l=240u b=0 $ nulling resistor of the lower attenuat
 xcma2 za2 x2 cap_cmim w=19u l=19u $ 0.55 pF, lower attenuator loop at 2 to 3.9 MHz
 
 * WINDOW COPIES
-xwl iwl gp vdd vdd sg13_lv_pmos w=2.18u l=1u ng=1 $ 1:22 copy of T1 into the VL tap, N = 0.12 R_T C / t0 for the drawn comparator's 3.7 ns loop delay at ss_cold
-xwh iwh gn vss vss sg13_lv_nmos w=0.73u l=1u ng=1 $ 1:22 copy of T2 from the VH tap
+xwl iwl gp vdd vdd sg13_lv_pmos w=2.29u l=1u ng=1 $ 1:21 copy of T1 into the VL tap, t_c = 0.12 R_T C / N is 3.5 ns against the drawn comparator's 3.9 ns loop delay at ss_cold and 3.0 ns against 3.0 ns at tt
+xwh iwh gn vss vss sg13_lv_nmos w=0.76u l=1u ng=1 $ 1:21 copy of T2 from the VH tap
 
 * ENABLE
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only

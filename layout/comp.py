@@ -336,7 +336,7 @@ def draw(block):
 
     x_e2 = middle(ends["r2n"][1])[0]
     x_f2 = middle(ends["r3n"][0])[0]
-    stage2 = b.mos("pmos", "4u", "0.13u", 2, x_e2 - 1.17, py3)
+    stage2 = b.mos("pmos", "6u", "0.18u", 2, x_e2 - 1.27, py3)
     stage3 = b.mos("pmos", "2u", "0.13u", 2, x_f2 - 0.15, py3)
     converter = b.mos("pmos", "2u", "0.13u", 2, x_f2 + 2.23, py3)
     x_e1, x_f1 = stage2.strips[0], stage3.strips[2]
