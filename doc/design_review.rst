@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding below is a failing case that they worked through by hand. The table gives the fix as built and the run that covers it. Unless a row names another run, its figures come from the whole run of `.ci/run` on a fresh clone of commit 87316d0, with integrator, trim_array, comp and latch simulated from their extracted layout and the other blocks from their schematics.
+The plan of the channel was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding below is a failing case that they worked through by hand. The table gives the fix as built and the run that covers it. Unless a row names another run, its figures come from the whole run of `.ci/run` on a fresh clone of commit c6d3742, with integrator, trim_array, comp and latch simulated from their extracted layout and the other blocks from their schematics.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - At ss_cold an NMOS pair on VH (0.45 V) has V_GS near 0.3 V against a threshold near 0.6 V, so the high comparator has no gate drive and its delay is out of reach.
      - high
      - Both comparators are one cell, comp, with a PMOS input pair. The cell is used at VH in the charging half and at VL in the discharging half.
-     - Bench comp, fed by the bias block: tail V_DS 0.24 V at VH and 0.40 V at VL at tt (0.10 and 0.26 V at ss_cold), cell current at VH 72.6 uA at tt and 40.3 uA at ss_cold, comparator delay at 3.6 mV/ns 2.62, 3.27 and 2.20 ns (tt, ss_cold, ff_hot), at 0.2 mV/ns 4.65, 5.63 and 3.85 ns, wake-up 5.60, 7.50 and 4.83 ns. The loop delay to the cascode gate (2.99, 3.86 and 2.47 ns at VH) misses the plan's 0.7 ns, and the window compensation leaves 0.04, 0.35 and 0.10 ns of it (larger of VH and VL 0.074, 0.350 and 0.105 ns).
+     - Bench comp, fed by the bias block: tail V_DS 0.24 V at VH and 0.40 V at VL at tt (0.10 and 0.26 V at ss_cold), cell current at VH 72.6 uA at tt and 40.3 uA at ss_cold, comparator delay at 3.6 mV/ns 2.72, 3.41 and 2.27 ns (tt, ss_cold, ff_hot), at 0.2 mV/ns 4.69, 5.67 and 3.90 ns, wake-up 5.57, 7.50 and 4.83 ns. The loop delay to the cascode gate (3.09, 3.99 and 2.54 ns at VH) misses the plan's 0.7 ns, and the window compensation leaves 0.01, 0.33 and -0.03 ns of it (larger magnitude of VH and VL 0.108, 0.335 and 0.153 ns).
    * - R2
      - At ff_hot an off ramp cascode with V_GS = 0 leaks 0.5 to 0.75 uA, an input offset of 11 to 17 mV that calibration turns into 1.4 to 2.2% of slope error.
      - high
@@ -33,8 +33,8 @@ First review
    * - R4
      - With R_S and C both 10% low the mid-code sensitivity rises 23.5%, and a 1:50 copy on the string over-corrects the delay.
      - high
-     - The window copies are 1:22, set from the drawn comparator's loop delay so that the residual stays small at ss_cold, where the delay is longest (doc/failures/comp_drawn_delay_and_wake.md). The unit capacitor centres the typical mid-code sensitivity near 10 MHz/V, so both slow and fast corners keep room to the band.
-     - Bench window_shrink: 24.2 mV/uA at tt against 24.0 mV/uA expected from 0.24 R_T, window 198.0 mV with no copy current (26.3 and 22.1 mV/uA at ss_cold and ff_hot). Bench midcode: 9.82, 8.08 and 11.85 MHz/V at tt, ss_cold and ff_hot, and 8.23 to 11.96 MHz/V at the crossings of doc/crossings.md (on 6034e0e).
+     - The window copies are 1:21, set from the drawn comparator's loop delay so that the residual stays small at ss_cold, where the delay is longest (doc/failures/comp_drawn_delay_and_wake.md, and doc/attempts/comp_offset.md for the step from 1:22). The unit capacitor centres the typical mid-code sensitivity near 10 MHz/V, so both slow and fast corners keep room to the band.
+     - Bench window_shrink: 24.2 mV/uA at tt against 24.0 mV/uA expected from 0.24 R_T, window 198.0 mV with no copy current (26.3 and 22.1 mV/uA at ss_cold and ff_hot). Bench midcode: 9.84, 8.09 and 11.88 MHz/V at tt, ss_cold and ff_hot, and 8.23 to 11.96 MHz/V at the crossings of doc/crossings.md (on 6034e0e, with 1:22 copies).
    * - R5
      - With 56 units at mid-code the gain span down is only 21.1%.
      - medium
@@ -72,17 +72,17 @@ Second review
      - No bench runs the extracted core, so the calibrated and linearity rows could pass on schematics while drawn wiring adds 0.5 ns of loop delay at ss_cold (0.4% more calibration error).
      - high
      - The core of integrator, trim_array, comp and latch is drawn, and the channel configuration simulates those four from their C-only extraction in every bench, so each row runs without the blocks' estimated wire loads. A run fails when a layout is missing. The calibration bench and the model's block runs come with the calibration part. The routes between drawn blocks are not drawn yet.
-     - Whole run on 87316d0: linearity 0.42, 0.37 and 0.44% of full scale (tt, ss_cold, ff_hot), comp loop residual 0.35 ns at ss_cold against 0.30 ns on the schematic of d229cd0. The calibrated row is on the pending list.
+     - Whole run on c6d3742: linearity 0.44, 0.39 and 0.46% of full scale (tt, ss_cold, ff_hot), comp loop residual 0.33 ns at ss_cold against 0.30 ns on the schematic of d229cd0. The calibrated row is on the pending list.
    * - S2
      - With the ramp held at ground while en is low, the first edge at 0.05 V comes about 3.9 us after enable, against 2 us.
      - medium
      - While en is low the integrator ties the ramp to vpre, the 18/20 tap at 0.45 V, so the first threshold is 25 mV away.
-     - Bench startup at 0.05, 0.5 and 0.9 V. First valid edge 1.67 us at tt, 3.80 us at ss_cold and 2.54 us at ff_hot, each set by 0.05 V. The row is missed at ss_cold and ff_hot through the converter's settling (C5) and stands on the pending list.
+     - Bench startup at 0.05, 0.5 and 0.9 V. First valid edge 1.69 us at tt (0.5 V), 3.80 us at ss_cold and 1.73 us at ff_hot (0.05 V). The row is missed at ss_cold through the converter's settling (C5) and stands on the pending list.
 
 Review of the first circuit
 ---------------------------
 
-The first circuit was run at the three corners and read as netlists and waveforms. Each finding below has the fix as built and the run that shows where it stands now. Figures are from the whole run of `.ci/run` on 87316d0, with the core extracted, unless a run is named.
+The first circuit was run at the three corners and read as netlists and waveforms. Each finding below has the fix as built and the run that shows where it stands now. Figures are from the whole run of `.ci/run` on c6d3742, with the core extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +111,13 @@ The first circuit was run at the three corners and read as netlists and waveform
    * - C4
      - The comparator loop took 2.1 ns at tt and 4.3 ns at ss_cold, and ngspice stopped with 'timestep too small' inside comparator trips.
      - high
-     - A new comparator of resistor-loaded PMOS stages with a balanced converter. The window copy ratio, 1:22, is set from the loop delay of the drawn comparator (it was 1:29 on the schematic). The simulator's charge tolerance is 1e-16 C, below the charge swing of a comparator node, so the step control follows each trip.
-     - Bench comp on the 3.6 mV/ns ramp: loop delay at VH 2.99, 3.86 and 2.47 ns (tt, ss_cold, ff_hot), residual after the compensation 0.074, 0.350 and 0.105 ns against 0.45 ns. The plan's 0.7 ns is missed after eight recorded cells. No bench stopped on 'timestep too small' in the runs at the three corners. Four mismatch samples failed their operating point with the default sparse solver, which the KLU solver mends (doc/failures/relative_tolerance_glitch.md).
+     - A new comparator of resistor-loaded PMOS stages with a balanced converter. The window copy ratio, 1:21, is set from the loop delay of the drawn comparator (1:29 on the schematic, 1:22 before the second stage pair grew for the offset row). The simulator's charge tolerance is 1e-16 C, below the charge swing of a comparator node, so the step control follows each trip.
+     - Bench comp on the 3.6 mV/ns ramp: loop delay at VH 3.09, 3.99 and 2.54 ns (tt, ss_cold, ff_hot), residual after the compensation 0.108, 0.335 and 0.153 ns against 0.45 ns. The plan's 0.7 ns is missed after eight recorded cells. No bench stopped on 'timestep too small' in the runs at the three corners. Four mismatch samples failed their operating point with the default sparse solver, which the KLU solver mends (doc/failures/relative_tolerance_glitch.md).
    * - C5
      - At ss_cold the gain chain was released before the comparator bias settled, fout toggled three times, and the first valid edge came 2.29 us after enable.
      - medium
      - en low holds the latch in its charging state with comp_hi powered, a comparator is ready only once its bias diode carries current, and the converter loops are precharged to vinp while en is low.
-     - Bench startup at 0.05, 0.5 and 0.9 V: first valid edge 1.67, 3.80 and 2.54 us at tt, ss_cold and ff_hot, each set by 0.05 V, from a record that reaches the settled output, so the row is missed at ss_cold and ff_hot. Bench vic_startup, each side's start taken as its last rise through 10% of its rise after en: T2 starts 48.0 ns before T1 at tt and 52.5 ns before at ff_hot, both at 0.9 V, and 89.8 ns after at ss_cold, so the order is not held. Three attempts are recorded in doc/attempts/vic_startup_order.md.
+     - Bench startup at 0.05, 0.5 and 0.9 V: first valid edge 1.69, 3.80 and 1.73 us at tt, ss_cold and ff_hot, set by 0.5 V at tt and by 0.05 V at the other two, from a record that reaches the settled output, so the row is missed at ss_cold. Bench vic_startup, each side's start taken as its last rise through 10% of its rise after en: T2 starts 47.2 ns before T1 at tt and 52.6 ns before at ff_hot, both at 0.9 V, and 89.8 ns after at ss_cold, so the order is not held. Three attempts are recorded in doc/attempts/vic_startup_order.md.
    * - C6
      - The upper attenuator loop had 35.6 degrees at ff_hot, hidden behind C1.
      - medium
@@ -137,4 +137,4 @@ The first circuit was run at the three corners and read as netlists and waveform
      - Mismatch spread the mid-code slope by 8.8% and the converter offset by about 17 mV (one sigma), and four of twenty samples stopped.
      - high
      - A larger ota_n pair and load mirror for matching, and a comparator whose offset is divided by a preamplifier gain of 4.
-     - Midcode mismatch run, 20 seeds at tt: every sample finishes, slope 9.53 to 10.13 MHz/V. Converter offset 2.86 mV one sigma (vic_offset_sigma, met), comparator offset 2.01 mV one sigma (comp_offset, missed, one attempt in doc/attempts/comp_offset.md). `make lowend` on 87316d0 with the core extracted: all 20 seeds oscillate at 0.05 V, 0.415 to 0.516 MHz.
+     - Midcode mismatch run, 20 seeds at tt: every sample finishes, slope 9.59 to 10.09 MHz/V. Converter offset 2.86 mV one sigma (vic_offset_sigma, met), comparator offset 1.80 mV one sigma (comp_offset, met with the second stage pair at 3u/0.18u, doc/attempts/comp_offset.md). `make lowend` on c6d3742 with the core extracted: all 20 seeds oscillate at 0.05 V, 0.419 to 0.517 MHz.

@@ -41,24 +41,24 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit 87316d0 (2729 s wall on 8 cores, 19776 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit c6d3742 (2892 s wall on 8 cores, 20511 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | 3.75 to 6.25 MHz | 4.809 |  |  | 4.809 at tt | schematic | met |
-| function | 3.75 to 6.25 MHz | 4.809 | 4.03 | 5.783 | 4.03 at ss_cold | schematic | met |
+| function_typical | 3.75 to 6.25 MHz | 4.815 |  |  | 4.815 at tt | schematic | met |
+| function | 3.75 to 6.25 MHz | 4.815 | 4.029 | 5.79 | 4.029 at ss_cold | schematic | met |
 | sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.818 | 8.076 | 11.85 | 8.076 at ss_cold | schematic | met |
-| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.531 to 10.12, 20 samples |  |  | 9.531 at tt sample 11 | schematic | met |
-| offset_before_trim | reported kHz | -41.31 | -11.2 | -71.6 | -71.6 at ff_hot | schematic | reported, stretch |
+| sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.837 | 8.089 | 11.88 | 8.089 at ss_cold | schematic | met |
+| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.594 to 10.09, 20 samples |  |  | 9.594 at tt sample 6 | schematic | met |
+| offset_before_trim | reported kHz | -42.95 | -12.25 | -74.19 | -74.19 at ff_hot | schematic | reported, stretch |
 | trim_span | at least 25 % | 25.67 | 25.85 | 25.31 | 25.31 at ff_hot | schematic | met |
-| linearity | at most 1 % FS | 0.422 | 0.3674 | 0.4362 | 0.4362 at ff_hot | schematic | met |
-| linearity_stretch | at most 0.25 % FS | 0.422 | 0.3674 | 0.4362 | 0.4362 at ff_hot | schematic | missed, stretch |
-| vcm_rejection | at most 1 % | 0.6602 |  |  | 0.6602 at tt | schematic | met |
-| startup | at most 2 us | 1.666 | 3.799 | 2.536 | 3.799 at ss_cold | schematic | missed |
+| linearity | at most 1 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | met |
+| linearity_stretch | at most 0.25 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | missed, stretch |
+| vcm_rejection | at most 1 % | 0.6564 |  |  | 0.6564 at tt | schematic | met |
+| startup | at most 2 us | 1.685 | 3.8 | 1.734 | 3.8 at ss_cold | schematic | missed |
 | calibration_time | at most 400 us |  |  |  | | | not measured |
-| power | at most 0.5 mW | 0.2283 |  |  | 0.2283 at tt | schematic | met |
-| phase_margin_main_n | at least 45 deg | 61.97 | 70.6 | 58.87 | 58.87 at ff_hot | schematic | met |
+| power | at most 0.5 mW | 0.2284 |  |  | 0.2284 at tt | schematic | met |
+| phase_margin_main_n | at least 45 deg | 61.97 | 70.6 | 58.86 | 58.86 at ff_hot | schematic | met |
 | phase_margin_aux_n | at least 45 deg | 61.1 | 60.83 | 52.53 | 52.53 at ff_hot | schematic | met |
 | phase_margin_main_p | at least 45 deg | 68.93 | 70.66 | 63.48 | 63.48 at ff_hot | schematic | met |
 | phase_margin_aux_p | at least 45 deg | 58.38 | 64.88 | 52.36 | 52.36 at ff_hot | schematic | met |
@@ -77,15 +77,15 @@ The rows of our own, from the block benches in the same run:
 | integrator_leakage | at most 70 nA | 0.8339 | 0.07829 | 25.98 | 25.98 at ff_hot | schematic | met |
 | integrator_mirror | at most 1 % | 1.838 | 1.575 | 4.169 | 4.169 at ff_hot | schematic | missed |
 | window_settle | at most 1 us | 0.7893 | 0.9397 | 0.654 | 0.9397 at ss_cold | schematic | met |
-| comp_wake | at most 15 ns | 5.602 | 7.5 | 4.833 | 7.5 at ss_cold | schematic | met |
-| comp_loop_residual | at most 0.45 ns | 0.07352 | 0.3499 | 0.1047 | 0.3499 at ss_cold | schematic | met |
-| comp_offset | at most 2 mV | 2.011 (sigma of 20 samples) |  |  | 2.011 at tt, sigma of 20 samples | schematic | missed |
-| vic_startup_settle | at most 1 us | 2.235 | 4.447 | 1.339 | 4.447 at ss_cold | schematic | missed |
-| vic_startup_order | at least 0 ns | -47.99 | 89.79 | -52.54 | -52.54 at ff_hot | schematic | missed |
-| vic_recovery | at most 2 us | 3.185 | 6.996 | 1.732 | 6.996 at ss_cold | schematic | missed |
+| comp_wake | at most 15 ns | 5.568 | 7.504 | 4.83 | 7.504 at ss_cold | schematic | met |
+| comp_loop_residual | at most 0.45 ns | 0.1083 | 0.3346 | 0.1526 | 0.3346 at ss_cold | schematic | met |
+| comp_offset | at most 2 mV | 1.803 (sigma of 20 samples) |  |  | 1.803 at tt, sigma of 20 samples | schematic | met |
+| vic_startup_settle | at most 1 us | 2.237 | 4.448 | 1.339 | 4.448 at ss_cold | schematic | missed |
+| vic_startup_order | at least 0 ns | -47.2 | 89.84 | -52.56 | -52.56 at ff_hot | schematic | missed |
+| vic_recovery | at most 2 us | 3.185 | 7.001 | 1.732 | 7.001 at ss_cold | schematic | missed |
 | vic_offset_sigma | at most 3 mV | 2.862 (sigma of 20 samples) |  |  | 2.862 at tt, sigma of 20 samples | schematic | met |
 
-Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. `make lowend JOBS=7` ran on 87316d0 with the core extracted (8 min wall) and gave 0.415 to 0.516 MHz at 0.05 V over the 20 seeds, every seed oscillating.
+Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. `make lowend JOBS=7` ran on c6d3742 with the core extracted (8 min wall) and gave 0.419 to 0.517 MHz at 0.05 V over the 20 seeds, every seed oscillating.
 
 ## Benches
 

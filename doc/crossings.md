@@ -36,7 +36,7 @@ Figures in bold miss their limit.
 - The channel keeps its sensitivity inside the band at every crossing. Passives at bcs with slow transistors give the highest slope (11.96 MHz/V at ff with 1.08 V), passives at wcs with fast transistors the lowest (8.23 MHz/V).
 - At ff with 1.08 V and 105 C the upper loops lose margin at 0.9 V only, 33.5 and 30.5 degrees. x1 sits 30 mV below the 1.08 V supply with I_d near 20 uA (rppd at bcs), where T_A1 can only work in triode, and we take this for the loss of attenuator gain of R3, with fast, hot transistors. We have not probed the loop at this corner.
 - The mirror error at the crossings is the one of the three corners, T4 low at 1 uA with the ramp at VL (1.5% to 4.0%). The 78.5% of the earlier run was the bench's servo stopping with T2 off.
-- The loop residual follows R_T C against the comparator delay. The copies are now set for the drawn comparator's delay at ss_cold (1:22). With the passives on the other side of the transistors they under-cancel by 0.63 to 0.73 ns with slow transistors and bcs passives, and over-cancel by 0.56 to 0.96 ns with fast transistors and wcs passives. A copy current that tracks the comparator's own delay rather than R_T C would be needed there.
+- The loop residual follows R_T C against the comparator delay. The copies were set for the drawn comparator's delay at ss_cold (1:22) in this run. They are 1:21 since the comparator's second stage grew for the offset row, and the crossings have not been run again. With the passives on the other side of the transistors they under-cancel by 0.63 to 0.73 ns with slow transistors and bcs passives, and over-cancel by 0.56 to 0.96 ns with fast transistors and wcs passives. A copy current that tracks the comparator's own delay rather than R_T C would be needed there.
 - comp_wake stays under 7 ns at every crossing since the ib diode carries 8 uA.
 
 None of the misses is mended yet. They stand on the pending list under crossings.

@@ -19,23 +19,23 @@ This edition covers the channel at the three corners, in a 20-sample mismatch ru
 
 ## Characteristics
 
-Each figure comes from the whole run of `.ci/run` on a fresh clone of commit 87316d0, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Integrator, trim_array, comp and latch are simulated from their C-only extraction, the other blocks from their schematics. Start-up is missed at ss_cold and ff_hot and stands on the pending list.
+Each figure comes from the whole run of `.ci/run` on a fresh clone of commit c6d3742, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Integrator, trim_array, comp and latch are simulated from their C-only extraction, the other blocks from their schematics. Start-up is missed at ss_cold and stands on the pending list.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Output frequency | 0.5 V, mid-code | 4.809 | 4.030 | 5.783 | MHz | 3.75 to 6.25 |
-| Sensitivity before trim | 0.1 to 0.9 V, mid-code | 9.818 | 8.076 | 11.85 | MHz/V | 7.5 to 12.5 |
-| Offset before trim | mid-code | -41.3 | -11.2 | -71.6 | kHz | reported |
+| Output frequency | 0.5 V, mid-code | 4.815 | 4.029 | 5.790 | MHz | 3.75 to 6.25 |
+| Sensitivity before trim | 0.1 to 0.9 V, mid-code | 9.837 | 8.089 | 11.88 | MHz/V | 7.5 to 12.5 |
+| Offset before trim | mid-code | -43.0 | -12.2 | -74.2 | kHz | reported |
 | Trim span | smaller of up and down | 25.67 | 25.85 | 25.31 | % | at least 25 |
-| Linearity error | 0.05 to 0.9 V, best-fit line | 0.422 | 0.367 | 0.436 | % FS | at most 1 |
-| Start-up | first valid edge after en, worst of 0.05, 0.5, 0.9 V | 1.67 | 3.80 | 2.54 | us | at most 2 |
+| Linearity error | 0.05 to 0.9 V, best-fit line | 0.440 | 0.390 | 0.460 | % FS | at most 1 |
+| Start-up | first valid edge after en, worst of 0.05, 0.5, 0.9 V | 1.69 | 3.80 | 1.73 | us | at most 2 |
 | Phase margin, upper main loop | lowest of 0.05, 0.5, 0.9 V | 62 | 70.6 | 58.9 | deg | at least 45 |
 | Phase margin, upper attenuator loop | lowest of 0.05, 0.5, 0.9 V | 61.1 | 60.8 | 52.5 | deg | at least 45 |
 | Phase margin, lower main loop | lowest of 0.05, 0.5, 0.9 V | 68.9 | 70.7 | 63.5 | deg | at least 45 |
 | Phase margin, lower attenuator loop | lowest of 0.05, 0.5, 0.9 V | 58.4 | 64.9 | 52.4 | deg | at least 45 |
 | Bias start-up | after en and after a slow supply ramp | 0.555 | 0.629 | 0.479 | us | at most 1 |
-| Sensitivity over mismatch | 20 seeds at tt, mid-code | 9.531 to 10.13 | | | MHz/V | 7.5 to 12.5 |
-| Common-mode change | V_CM 0.45 to 0.75 V at 0.5 V | 0.660 | | | % | at most 1 |
+| Sensitivity over mismatch | 20 seeds at tt, mid-code | 9.594 to 10.09 | | | MHz/V | 7.5 to 12.5 |
+| Common-mode change | V_CM 0.45 to 0.75 V at 0.5 V | 0.656 | | | % | at most 1 |
 | Power | 0.9 V, every source | 0.228 | | | mW | at most 0.5 |
 
 ## Transfer curve
@@ -46,12 +46,12 @@ Each figure comes from the whole run of `.ci/run` on a fresh clone of commit 873
 
 ![Frequency against input at ff_hot](plots/transfer_ff_hot.png)
 
-Frequency against V_d at mid-code and the error from the best-fit line, bench linearity on circuit/channel.spice with the core extracted, at tt, ss_cold and ff_hot, whole run of `.ci/run` on 87316d0, drawn by `make plots`. Linearity error 0.42%, 0.37% and 0.44% of full scale.
+Frequency against V_d at mid-code and the error from the best-fit line, bench linearity on circuit/channel.spice with the core extracted, at tt, ss_cold and ff_hot, whole run of `.ci/run` on c6d3742, drawn by `make plots`. Linearity error 0.44%, 0.39% and 0.46% of full scale.
 
 ![Drawn core](plots/core_layout.png)
 
-The drawn core, from left to right integrator, trim_array, comp and latch, as written by `make layout` on 0d68887 and rendered by `python3 -m layout.plot`.
+The drawn core, from left to right integrator, trim_array, comp and latch, as written by `make layout` on c6d3742 and rendered by `python3 -m layout.plot`.
 
 ## Operation
 
-After en rises the bias settles in 0.55 us at tt (0.63 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.67 us after enable at 0.05 V and 1.61 us at 0.5 V at tt. At 0.05 V the converter settles slowly, so the first valid edge comes 3.80 us after enable at ss_cold and 2.54 us at ff_hot, and the start-up row is missed there. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.29 pF (code 0) through 5.23 pF (code 16) to 7.03 pF (code 31) at tt on the extracted array, which spans +59% and -26% of gain.
+After en rises the bias settles in 0.55 us at tt (0.63 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.66 us after enable at 0.05 V and 1.69 us at 0.5 V at tt. At 0.05 V the converter settles slowly, so the first valid edge comes 3.80 us after enable at ss_cold, and the start-up row is missed there. At ff_hot it comes 1.73 us after enable. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.29 pF (code 0) through 5.23 pF (code 16) to 7.03 pF (code 31) at tt on the extracted array, which spans +59% and -26% of gain.

@@ -22,13 +22,13 @@ The four blocks at one scale, from left to right integrator, trim_array, comp an
 | comp | 42.3 x 36.8 | input pair ABBA on one diffusion, preamplifier loads side by side between rppd dummies, tail copies on one diffusion with the diode near its middle | comp_wake |
 | latch | 122.4 x 37.2 | the a and b halves mirror images about the RS latch, two 36 um MIM decouplers beside the logic | latch_delay |
 
-Each block's own row on the block alone, from the whole run of `.ci/run` on a fresh clone of 87316d0, each block extracted and the blocks around it on their schematics:
+Each block's own row on the block alone, from the whole run of `.ci/run` on a fresh clone of c6d3742, each block extracted and the blocks around it on their schematics:
 
 | Row | Block | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | integrator_leakage | integrator | at most 70 nA | 0.103 | 0.002 | 19.81 |
 | trim_span | trim_array | at least 25 % | 26.09 | 26.24 | 25.55 |
-| comp_wake | comp | at most 15 ns | 4.37 | 5.12 | 5.38 |
+| comp_wake | comp | at most 15 ns | 4.38 | 5.11 | 5.37 |
 | latch_delay | latch | at most 0.70 ns | 0.407 | 0.626 | 0.299 |
 
 DRC with the kit's KLayout deck and LVS pass on all four. Antenna and density rules were not run (signoff notes this).
