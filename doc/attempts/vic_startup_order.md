@@ -2,7 +2,7 @@
 
 The aim is that T2 starts no earlier than T1 after en, at 0.05, 0.5 and 0.9 V and at tt, ss_cold and ff_hot (row vic_startup_order, at least 0 ns). Each attempt below was run with `signoff sim signoff/makvic.toml vic_startup --corner CORNER --samples 0` on 6034e0e with the change applied, and rejected. Figures are T2's start minus T1's in ns, and t_settle in us, for 0.05, 0.5 and 0.9 V.
 
-The three attempts were judged with the bench's first measure, the first sample at which a 1:8 sense passes 10% of its final current. That measure also counted leakage before en and the displacement spike at the edge (see below), so their 0.05 V columns say little. The 0.9 V column, where the lead is real, decides.
+The three attempts were judged with the bench's first measure, the first sample at which a 1:8 sense passes 10% of its final current. That measure also counted leakage before en and the displacement spike at the edge (see below), so their 0.05 V columns say little. The 0.9 V column, where T2 really starts first, decides.
 
 | Attempt | Corner | Order (ns) | t_settle (us) |
 |---|---|---|---|
@@ -22,7 +22,7 @@ Bold marks a start of T2 before T1, or a settling time at least 1 us longer than
 ## What we learned
 - T1 and T2 are in series through R_S. At 0.9 V most of T1's current has nowhere to go until T2 conducts, so T1 cannot run far ahead of T2 at a high input.
 - Attempt 1 locks up. With T2 held, T1 cannot carry enough to trip its own sense at 0.05 and 0.5 V, the converter never starts, and t_settle reaches the end of the 15 us record.
-- Attempt 2 leaves the order as it was at tt and makes the lead at ss_cold no smaller, 395 ns against 389 ns. The lower loop's head start does not come from where vb and x2 start.
+- Attempt 2 leaves the order as it was at tt and makes the head start of T2 at ss_cold no smaller, 395 ns against 389 ns. The lower loop's head start does not come from where vb and x2 start.
 - Attempt 3 holds T2 for 0.28 to 1.33 us. T1 then waits for T2 at 0.9 V as well, and starts only 13 to 26 ns earlier than T2 at ss_cold and ff_hot. Settling at 0.05 V grows by about 1 us at tt and ff_hot, and at 0.9 V by 4.4 us at ss_cold.
 
 ## The measure
