@@ -2,6 +2,7 @@ MAKVIC channel at 0.5 V differential, mid-code
 .include circuit/vic.spice
 .include circuit/channel.spice
 .include bench/fixture.spice
+.include bench/trim_code.spice
 .param vd=0.5 vcm=0.6 code=16 cal=0 ten=10n
 
 .control

@@ -13,6 +13,13 @@ FULL_SCALE = 0.9
 VALID_TOLERANCE = 0.02
 SETTLED_DRIFT = 0.005
 
+# TRIM STEPS
+TRIM_CODES = (16, 31, 0)
+TRIM_SKIP = 2
+TRIM_DRIFT = 0.002
+# A code read off the pins for less than this is a moment inside a step, not a code.
+TRIM_GLITCH = 50e-9
+
 # COUNTING FLIP-FLOP
 COUNTER = "sg13g2_dfrbp_1"
 LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
@@ -231,6 +238,64 @@ def startup(folder):
     return figures
 
 
+def code_segments(table, threshold):
+    """Spans of one trim code read off the trim pins, as (code, first sample, last sample)."""
+    for bit in range(5):
+        if f"v(trim{bit})" not in table:
+            raise MeasureError(f"no v(trim{bit}) column")
+    code = sum((table[f"v(trim{bit})"] > threshold).astype(int) << bit for bit in range(5))
+    bounds = numpy.concatenate([[0], numpy.nonzero(numpy.diff(code))[0] + 1, [len(code)]])
+    time = table["time"]
+    spans = []
+    for first, end in zip(bounds[:-1], bounds[1:]):
+        last = end - 1
+        if time[last] - time[first] < TRIM_GLITCH:
+            continue
+        if spans and spans[-1][0] == code[first]:
+            spans[-1] = (spans[-1][0], spans[-1][1], last)
+        else:
+            spans.append((int(code[first]), first, last))
+    return spans
+
+
+def settled_frequency(time, fout, threshold, shortest):
+    """Frequency over the last four whole periods, which must agree pairwise within TRIM_DRIFT."""
+    rises, _ = periods(time, fout, threshold, start=time[0], skip=TRIM_SKIP, least=4, shortest=shortest)
+    last = rises[-5:]
+    drift = (last[4] - last[2]) / (last[2] - last[0]) - 1
+    if abs(drift) > TRIM_DRIFT:
+        raise MeasureError(f"still settling, its last two periods differ by {100 * drift:.2f}% from the two before")
+    return 4 / (last[4] - last[0])
+
+
+def trim(folder):
+    threshold = supply() / 2
+    shortest = counter_pulse()
+    path = os.path.join(folder, "fout_steps.dat")
+    table = read_table(path)
+    if "v(fout)" not in table:
+        raise MeasureError(f"{path}: no v(fout) column")
+    try:
+        spans = code_segments(table, threshold)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    codes = tuple(code for code, _, _ in spans)
+    if codes != TRIM_CODES:
+        raise MeasureError(f"{path}: trim codes {', '.join(map(str, codes))} where the bench steps {', '.join(map(str, TRIM_CODES))}")
+    f = {}
+    for code, first, last in spans:
+        cut = slice(first, last + 1)
+        try:
+            f[code] = settled_frequency(table["time"][cut], table["v(fout)"][cut], threshold, shortest)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: code {code}: {error}") from None
+    up = 100 * (f[0] / f[16] - 1)
+    down = 100 * (1 - f[31] / f[16])
+    figures = {f"f_code{code}_mhz": f[code] / 1e6 for code in TRIM_CODES}
+    figures.update({"gain_span_up_pct": up, "gain_span_down_pct": down, "span_pct": min(up, down)})
+    return figures
+
+
 def power(folder):
     threshold = supply() / 2
     path = os.path.join(folder, "power.dat")
@@ -261,6 +326,7 @@ BENCHES = {
     "vcm": vcm,
     "startup": startup,
     "power": power,
+    "trim": trim,
 }
 
 

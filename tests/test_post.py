@@ -209,3 +209,79 @@ def test_output_that_stops_fails(run, capsys):
     write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
     assert post.main(["channel"]) == 1
     assert "stops" in capsys.readouterr().err
+
+
+# TRIM STEPS
+
+def stepped(schedule, step=0.25e-9, drift=0.0):
+    """fout and trim pins for (code, length, frequency) segments, each frequency scaled by 1 + drift each period."""
+    corners, pins, start = [(0.0, 0.0)], [], 0.0
+    level = 0.0
+    for code, length, f in schedule:
+        moment, period = start + 0.5 / f, 1 / f
+        while moment < start + length:
+            level = 1.2 - level
+            corners += [(moment - 0.1e-9, 1.2 - level), (moment + 0.1e-9, level)]
+            moment += period / 2
+            period /= 1 + drift
+        pins.append((start, code))
+        start += length
+    time = numpy.arange(0, start, step)
+    fout = numpy.interp(time, *zip(*corners))
+    code = numpy.zeros(len(time), dtype=int)
+    for moment, value in pins:
+        code[time >= moment] = value
+    columns = {"time": time, "v(fout)": fout}
+    columns.update({f"v(trim{bit})": 1.2 * ((code >> bit) & 1) for bit in range(5)})
+    return columns
+
+
+def test_trim_span_from_known_steps(run):
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 7.8e6), (31, 2.5e-6, 5.9e6), (0, 2e-6, 11.7e6)]))
+    figures = post.trim(str(run))
+    assert figures["f_code16_mhz"] == pytest.approx(7.8, rel=1e-3)
+    assert figures["f_code31_mhz"] == pytest.approx(5.9, rel=1e-3)
+    assert figures["f_code0_mhz"] == pytest.approx(11.7, rel=1e-3)
+    assert figures["gain_span_down_pct"] == pytest.approx(24.36, abs=0.1)
+    assert figures["gain_span_up_pct"] == pytest.approx(50.0, abs=0.1)
+    assert figures["span_pct"] == pytest.approx(24.36, abs=0.1)
+
+
+def test_trim_span_takes_the_smaller_side_either_way(run):
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 8e6), (31, 2.5e-6, 4e6), (0, 2e-6, 10e6)]))
+    assert post.trim(str(run))["span_pct"] == pytest.approx(25.0, abs=0.1)
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 8e6), (31, 2.5e-6, 6.4e6), (0, 2e-6, 16e6)]))
+    assert post.trim(str(run))["span_pct"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_trim_codes_acting_backwards_give_negative_span(run):
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 7.8e6), (31, 2.5e-6, 11.7e6), (0, 2e-6, 5.9e6)]))
+    figures = post.trim(str(run))
+    assert figures["gain_span_up_pct"] == pytest.approx(-24.36, abs=0.1)
+    assert figures["span_pct"] < 0
+
+
+def test_trim_steps_in_other_order_fail(run, capsys):
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 7.8e6), (0, 2e-6, 11.7e6), (31, 2.5e-6, 5.9e6)]))
+    assert post.main(["trim"]) == 1
+    assert "trim codes 16, 0, 31" in capsys.readouterr().err
+
+
+def test_trim_code_still_settling_fails(run, capsys):
+    write(run / "fout_steps.dat", stepped([(16, 5e-6, 7.8e6), (31, 2.5e-6, 5.9e6), (0, 2e-6, 11.7e6)], drift=0.002))
+    assert post.main(["trim"]) == 1
+    assert "still settling" in capsys.readouterr().err
+
+
+def test_trim_without_pin_column_fails(run, capsys):
+    columns = stepped([(16, 5e-6, 7.8e6), (31, 2.5e-6, 5.9e6), (0, 2e-6, 11.7e6)])
+    del columns["v(trim3)"]
+    write(run / "fout_steps.dat", columns)
+    assert post.main(["trim"]) == 1
+    assert "no v(trim3) column" in capsys.readouterr().err
+
+
+def test_trim_garbled_record_fails(run, capsys):
+    (run / "fout_steps.dat").write_text(open(CASES / "fout_garbled.dat").read())
+    assert post.main(["trim"]) == 1
+    assert "not a number" in capsys.readouterr().err

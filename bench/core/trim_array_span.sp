@@ -33,7 +33,7 @@ meas tran t31_high when v(r31)=0.475 rise=1
 let c_code0_pf = 10e-6*(t0_high-t0_low)/0.2*1e12
 let c_code16_pf = 10e-6*(t16_high-t16_low)/0.2*1e12
 let c_code31_pf = 10e-6*(t31_high-t31_low)/0.2*1e12
-* gain spans as in bench/trim.sp
+* gain spans as in bench/trim_capacitance.sp
 let gain_up = 100*(c_code16_pf/c_code0_pf-1)
 let gain_down = 100*(1-c_code16_pf/c_code31_pf)
 let span_pct = 0.5*(gain_up+gain_down-abs(gain_up-gain_down))
