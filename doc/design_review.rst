@@ -38,8 +38,8 @@ First review
    * - R5
      - With 56 units at mid-code the gain span down is only 21.1%.
      - medium
-     - 34 units of 144 fF at mid-code (18 fixed, 16 switched). About 10 ns of each period does not grow with C, so code 31 adds 39% of C (doc/failures/trim_span_loop_delay.md).
-     - Bench trim runs the channel on the 0.8 V reference at codes 16, 31 and 0: gain span 26.34% at tt, 26.31% at ss_cold and 26.17% at ff_hot (signoff sim, runs trim_new_CORNER). The array alone gives 28.72, 28.88 and 28.17% (signoff/trim_array.toml).
+     - 39 unit capacitors at mid-code (23 fixed and 16 switched), sized with the ramp's parasitics counted.
+     - Bench trim at every corner on the extracted array: gain span 25.67% at tt, 25.85% at ss_cold and 25.31% at ff_hot (the smaller of up and down). The array alone gives 26.09, 26.24 and 25.55% (signoff/trim_array.toml).
    * - R6
      - The plan's model counted each loop delay once and missed the transistors by 1.4 to 2.9% at 0.9 V.
      - high

@@ -4,9 +4,9 @@ import gdstk
 
 from layout.draw import ACTIV, CONT, METAL, POLY, VIA
 
-UNIT = 9.76
+UNIT = 9.12
 PLATE = 0.6         # Metal5 bottom plate beyond the MIM, as the PCell draws it
-TOP = 0.47          # TopMetal1 top plate inside the MIM, where the PCell centres its via array
+TOP = 0.15          # TopMetal1 top plate inside the MIM
 # Plates over 10 um wide need 0.6 um of Metal5 between nets (M5.f), so 10.46 fails. We leave 1.2 um,
 # which lowers the bottom-plate sidewall capacitance and adds 0.2 points of trim span.
 PITCH = UNIT + 2 * PLATE + 1.2
@@ -17,15 +17,12 @@ VMIM = (129, 0)
 
 # CELL MAP
 # Rows from the top, F fixed unit on vss, 0 to 4 the trim bits, D an inner dummy that joins the ring.
-# Each bit and the fixed part are symmetric about both axes through bit 0.
 MAP = [
-    "434F434",
-    "FF212FF",
-    "434F434",
-    "FFF0FFF",
-    "434F434",
-    "FF212FF",
-    "434F434",
+    "F4F43F34F4F",
+    "3F4F212F4F3",
+    "4FF4F0F4FF4",
+    "3F4F212F4F3",
+    "F4F43F34F4D",
 ]
 NETS = ["vss", "b0", "b1", "b2", "b3", "b4"]
 # At most three bottom-plate nets share a column, so their tracks sit 2.5 um apart and couple little.
@@ -55,7 +52,7 @@ def origin(q, g):
 
 def draw(block):
     b = block
-    unit = b.kit.cell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    unit = b.kit.cell("cmim", w="9.12u", l="9.12u")
     grid, rows, cols = cells()
 
     # UNITS
@@ -230,12 +227,12 @@ def check(path):
         else:
             counts["other"] += 1
     print("MIM units: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
-    expected = {"fixed": 18, "b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "other": 0}
+    expected = {"fixed": 23, "b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "other": 0}
     wrong = [name for name, count in expected.items() if counts[name] != count]
     if wrong:
         print("binary weighting broken: " + ", ".join(wrong))
         return 1
-    print("binary weighting holds: fixed 18, bits 1 2 4 8 16")
+    print("binary weighting holds: fixed 23, bits 1 2 4 8 16")
     return 0
 
 

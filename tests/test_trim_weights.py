@@ -25,12 +25,12 @@ def test_drawn_array_holds(tmp_path):
 
 
 def test_unit_moved_between_bits_fails(tmp_path, capsys):
-    plan = [trim_array.MAP[0].replace("434F434", "434F433")] + trim_array.MAP[1:]
+    plan = [row.replace("F4F43F34F4F", "F4F43F33F4F") for row in trim_array.MAP]
     assert trim_array.check(drawn(tmp_path / "a.gds", plan)) == 1
     assert "b3 9, b4 15" in capsys.readouterr().out
 
 
 def test_fixed_unit_moved_to_a_bit_fails(tmp_path):
-    plan = [row.replace("FF212FF", "FF2124F", 1) for row in trim_array.MAP]
+    plan = [row.replace("3F4F212F4F3", "3F4F2124F4F", 1) for row in trim_array.MAP]
     assert plan != trim_array.MAP
     assert trim_array.check(drawn(tmp_path / "a.gds", plan)) == 1

@@ -41,7 +41,7 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit c6d3742 (2892 s wall on 8 cores, 20511 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic. The trim_span row alone comes from `signoff sim signoff/makvic.toml trim` at each corner on the redrawn array, since its bench now runs the channel at codes 16, 31 and 0.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit c6d3742 (2892 s wall on 8 cores, 20511 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic. The trim_span row alone comes from `signoff sim signoff/makvic.toml trim` at each corner on this tree, since its bench now runs the channel at codes 16, 31 and 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the whole run of `.ci/run` on a fresh clone of com
 | sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.837 | 8.089 | 11.88 | 8.089 at ss_cold | schematic | met |
 | sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.594 to 10.09, 20 samples |  |  | 9.594 at tt sample 6 | schematic | met |
 | offset_before_trim | reported kHz | -42.95 | -12.25 | -74.19 | -74.19 at ff_hot | schematic | reported, stretch |
-| trim_span | at least 25 % | 26.34 | 26.31 | 26.17 | 26.17 at ff_hot | schematic | met |
+| trim_span | at least 25 % | 23.85 | 23.82 | 23.70 | 23.70 at ff_hot | schematic | missed |
 | linearity | at most 1 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | met |
 | linearity_stretch | at most 0.25 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | missed, stretch |
 | vcm_rejection | at most 1 % | 0.6564 |  |  | 0.6564 at tt | schematic | met |

@@ -18,16 +18,16 @@ The four blocks at one scale, from left to right integrator, trim_array, comp an
 | Block | Size (um) | Matching | Own row |
 |---|---|---|---|
 | integrator | 38.1 x 17.7 | T3 and T4 each with a dummy finger at both ends on the source rail; ramp and dump cascodes interleaved in pairs on one diffusion (CCDD CCDD DDCC DDCC, and CCDD DDCC for T4C and T4D) with a dummy at each end | integrator_leakage |
-| trim_array | 108.2 x 113.7 | 49 units in a 7 x 7 common-centroid map, bit 0 at the centre, each bit and the fixed part symmetric about both axes, a ring of 32 dummy units on vss | trim_span |
+| trim_array | 148.6 x 84.9 | 54 units in a 11 x 5 common-centroid map, bit 0 at the centre and every bit point-symmetric, a ring of 36 dummy units and one inner dummy on vss | trim_span |
 | comp | 42.3 x 36.8 | input pair ABBA on one diffusion, preamplifier loads side by side between rppd dummies, tail copies on one diffusion with the diode near its middle | comp_wake |
 | latch | 122.4 x 37.2 | the a and b halves mirror images about the RS latch, two 36 um MIM decouplers beside the logic | latch_delay |
 
-Each block's own row on the block alone, from the whole run of `.ci/run` on a fresh clone of c6d3742, each block extracted and the blocks around it on their schematics. The trim_span row comes from `signoff run signoff/trim_array.toml` on the redrawn array:
+Each block's own row on the block alone, from the whole run of `.ci/run` on a fresh clone of c6d3742, each block extracted and the blocks around it on their schematics:
 
 | Row | Block | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | integrator_leakage | integrator | at most 70 nA | 0.103 | 0.002 | 19.81 |
-| trim_span | trim_array | at least 25 % | 28.72 | 28.88 | 28.17 |
+| trim_span | trim_array | at least 25 % | 26.09 | 26.24 | 25.55 |
 | comp_wake | comp | at most 15 ns | 4.38 | 5.11 | 5.37 |
 | latch_delay | latch | at most 0.70 ns | 0.407 | 0.626 | 0.299 |
 
