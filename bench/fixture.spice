@@ -15,8 +15,6 @@ vvinns vinns 0 {vcm-vd/2}
 rinn vinns vinn 10k
 
 * CONTROLS
-vens ens 0 pulse(0 {vdd} {ten} 100p 100p 1 2)
-ren ens en 1k
 vcals cals 0 {vdd*cal}
 rcal cals cal 1k
 

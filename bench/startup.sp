@@ -2,6 +2,7 @@ MAKVIC channel start-up from enable at 0.05, 0.5 and 0.9 V differential
 .include circuit/vic.spice
 .include circuit/channel.spice
 .include bench/fixture.spice
+.include bench/enable_step.spice
 .include bench/trim_code.spice
 .param vd=0.05 vcm=0.6 code=16 cal=0 ten=100n
 

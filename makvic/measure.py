@@ -104,6 +104,40 @@ def frequency(time, value, threshold, start=0.0, skip=2, least=2, shortest=0.0):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def settled(rises, tolerance, least=4, least_time=0.5e-6):
+    """Rising crossings from the earliest one after which every whole period lies within tolerance of their mean.
+
+    The tail must hold at least half the whole periods of the record, so that it cannot shrink
+    onto the crest of a slow ring.
+    """
+    least = max(least, len(rises) // 2)
+    for first in range(len(rises) - least):
+        tail = rises[first:]
+        if tail[-1] - tail[0] < least_time:
+            break
+        spans = numpy.diff(tail)
+        if numpy.max(numpy.abs(spans / numpy.mean(spans) - 1)) <= tolerance:
+            return tail
+    spans = numpy.diff(rises[-(least + 1):]) if len(rises) > least else numpy.array([])
+    spread = 100 * numpy.max(numpy.abs(spans / numpy.mean(spans) - 1)) if len(spans) else float("nan")
+    raise MeasureError(f"not settled: no {least} or more whole periods over {least_time:.3g} s at the end lie within "
+                       f"{100 * tolerance:g}% of their mean (last {least} periods spread {spread:.3f}%)")
+
+
+def settled_frequency(time, value, threshold, tolerance, least=4, least_time=0.5e-6, shortest=0.0):
+    """Mean frequency and duty over the settled whole periods at the end of the record."""
+    rises, falls = periods(time, value, threshold, start=time[0], skip=0, least=least, shortest=shortest)
+    tail = settled(rises, tolerance, least, least_time)
+    high = 0.0
+    for begin, end in zip(tail[:-1], tail[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling crossings in the period from {begin:.4g} s")
+        high += inside[0] - begin
+    span = tail[-1] - tail[0]
+    return (len(tail) - 1) / span, high / span, tail
+
+
 def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
     """Share of each whole period spent above threshold, averaged like frequency."""
     rises, falls = periods(time, value, threshold, start, skip, 1, shortest)

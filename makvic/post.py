@@ -5,10 +5,12 @@ import sys
 
 import numpy
 
-from makvic.measure import MeasureError, crossings, duty, edges, frequency, periods, line_fit, linearity_error_pct, read_table
+from makvic.measure import MeasureError, crossings, edges, periods, line_fit, linearity_error_pct, read_table, settled_frequency
 
-# The start-up row promises a valid output 2 us after enable, so periods are counted from there.
-SETTLE = 2.0e-6
+# SETTLED RECORDS
+# The frequency decks start from the operating point, and count the whole periods at the end of
+# the record that lie within this share of their mean.
+SETTLED_TOLERANCE = 0.001
 FULL_SCALE = 0.9
 VALID_TOLERANCE = 0.02
 SETTLED_DRIFT = 0.005
@@ -112,9 +114,11 @@ def case_frequency(path, threshold, shortest):
     table = read_table(path)
     if "v(fout)" not in table:
         raise MeasureError(f"{path}: no v(fout) column")
-    time, fout = table["time"], table["v(fout)"]
-    return (frequency(time, fout, threshold, start=SETTLE, shortest=shortest),
-            duty(time, fout, threshold, start=SETTLE, shortest=shortest))
+    try:
+        f, share, _ = settled_frequency(table["time"], table["v(fout)"], threshold, SETTLED_TOLERANCE, shortest=shortest)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return f, share
 
 
 def frequencies(folder, bench):
@@ -168,19 +172,26 @@ def linearity(folder):
     }
     for value in inputs:
         figures[f"f_{label(value)}_mhz"] = result[value][0] / 1e6
-    figures.update(ramp_minimum(os.path.join(folder, f"ramp_{FULL_SCALE:g}.dat")))
+    figures.update(ramp_minimum(os.path.join(folder, f"ramp_{FULL_SCALE:g}.dat"), threshold_time(folder)))
     return figures
 
 
-def ramp_minimum(path):
+def threshold_time(folder):
+    """Start of the settled periods of the full-scale record."""
+    table = read_table(os.path.join(folder, f"fout_{FULL_SCALE:g}.dat"))
+    _, _, tail = settled_frequency(table["time"], table["v(fout)"], supply() / 2, SETTLED_TOLERANCE, shortest=counter_pulse())
+    return tail[0]
+
+
+def ramp_minimum(path, start):
     """Drain voltages of T4C (the ramp) and T4 at the lowest point of the settled ramp."""
     table = read_table(path)
     for name in ("ramp", "drain4"):
         if name not in table:
             raise MeasureError(f"{path}: no {name} column")
-    settled = table["time"] >= SETTLE
+    settled = table["time"] >= start
     if not numpy.any(settled):
-        raise MeasureError(f"{path}: nothing after {SETTLE} s")
+        raise MeasureError(f"{path}: nothing after {start} s")
     ramp = table["ramp"][settled]
     lowest = numpy.argmin(ramp)
     return {"t4c_drain_min_v": ramp[lowest], "t4_drain_min_v": table["drain4"][settled][lowest]}
@@ -258,7 +269,7 @@ def code_segments(table, threshold):
     return spans
 
 
-def settled_frequency(time, fout, threshold, shortest):
+def code_frequency(time, fout, threshold, shortest):
     """Frequency over the last four whole periods, which must agree pairwise within TRIM_DRIFT."""
     rises, _ = periods(time, fout, threshold, start=time[0], skip=TRIM_SKIP, least=4, shortest=shortest)
     last = rises[-5:]
@@ -286,7 +297,7 @@ def trim(folder):
     for code, first, last in spans:
         cut = slice(first, last + 1)
         try:
-            f[code] = settled_frequency(table["time"][cut], table["v(fout)"][cut], threshold, shortest)
+            f[code] = code_frequency(table["time"][cut], table["v(fout)"][cut], threshold, shortest)
         except MeasureError as error:
             raise MeasureError(f"{path}: code {code}: {error}") from None
     up = 100 * (f[0] / f[16] - 1)
@@ -302,7 +313,7 @@ def power(folder):
     table = read_table(path)
     time = table["time"]
     try:
-        rises, _ = periods(time, table["v(fout)"], threshold, start=SETTLE, least=5, shortest=counter_pulse())
+        _, _, rises = settled_frequency(time, table["v(fout)"], threshold, SETTLED_TOLERANCE, shortest=counter_pulse())
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     window = (time >= rises[0]) & (time <= rises[-1])

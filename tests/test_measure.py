@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from makvic.measure import (MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct,
-                            read_table, worst)
+                            read_table, settled_frequency, worst)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -67,6 +67,51 @@ def test_start_time_drops_early_edges():
     assert frequency(time, value, 0.6, start=5.5e-6, skip=0) == pytest.approx(1e6, rel=1e-3)
     with pytest.raises(MeasureError):
         frequency(time, value, 0.6, start=8.5e-6, skip=0)
+
+
+def wave(spans, start=0.1e-6):
+    """Square wave, high for the first half of each period in spans, with 0.2 ns edges."""
+    rises = start + numpy.concatenate([[0.0], numpy.cumsum(spans)])
+    corners = []
+    for begin, span in zip(rises[:-1], spans):
+        corners += [(begin, 0.0), (begin + 0.2e-9, 1.2), (begin + span / 2, 1.2), (begin + span / 2 + 0.2e-9, 0.0)]
+    corners += [(rises[-1], 0.0), (rises[-1] + 0.2e-9, 1.2), (rises[-1] + 20e-9, 1.2)]
+    time = numpy.array([0.0] + [t for t, _ in corners])
+    value = numpy.array([0.0] + [v for _, v in corners])
+    return time, value
+
+
+def test_settled_tail_after_start_transient():
+    spans = numpy.concatenate([[120e-9, 116e-9, 114e-9], numpy.full(8, 113.5e-9)])
+    f, share, tail = settled_frequency(*wave(spans), 0.6, 0.001)
+    assert f == pytest.approx(1 / 113.5e-9, rel=1e-6)
+    assert share == pytest.approx(0.5, abs=1e-3)
+    assert len(tail) == 9
+
+
+def test_slow_start_is_not_counted():
+    spans = numpy.concatenate([numpy.full(3, 2e-6), numpy.full(6, 1e-6)])
+    f, _, _ = settled_frequency(*wave(spans), 0.6, 0.001)
+    assert f == pytest.approx(1e6, rel=1e-6)
+
+
+def test_ringing_record_is_not_settled():
+    start = numpy.arange(20) * 113.5e-9
+    spans = 113.5e-9 * (1 + 0.0025 * numpy.sin(2 * numpy.pi * start / 1.6e-6))
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_frequency(*wave(spans), 0.6, 0.001)
+
+
+def test_drifting_record_is_not_settled():
+    spans = 1e-6 * 0.998 ** numpy.arange(8)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_frequency(*wave(spans), 0.6, 0.001)
+
+
+def test_settled_tail_needs_half_a_microsecond():
+    spans = numpy.concatenate([[150e-9, 140e-9], numpy.full(4, 100e-9)])
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_frequency(*wave(spans), 0.6, 0.001)
 
 
 def test_flat_signal_has_no_frequency():

@@ -192,14 +192,15 @@ def test_runt_is_not_a_period(run):
     assert post.channel(str(run))["f_mhz"] == pytest.approx(4.9, rel=1e-3)
 
 
-def test_pulse_wider_than_counter_limit_is_a_period(run):
+def test_pulse_wider_than_counter_limit_is_a_period(run, capsys):
     time, fout = oscillation(4.9e6)
     period = 1 / 4.9e6
-    moments = [(k + 0.75) * period for k in range(12, 28)]
+    moments = [(k + 0.75) * period for k in range(12, 30)]
     time, fout = with_runts(time, fout, moments, width=1e-9)
     write(run / "fout_0.5.dat", {"time": time, "v(fout)": fout})
-    # every period from 2.45 us on holds a second one, which the counter sees
-    assert post.channel(str(run))["f_mhz"] > 1.5 * 4.9
+    # every period from 2.45 us on holds a second one, which the counter sees, so no tail is settled
+    assert post.main(["channel"]) == 1
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_output_that_stops_fails(run, capsys):

@@ -89,7 +89,7 @@ Every row that is missed or not measured stands on signoff/pending with its reas
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref and the calibration reference through 1 kOhm, and en and cal through 1 kOhm with 100 ps edges, and loads fout with a kit flip-flop and 30 fF. The trim pins are driven the same way, with a fixed code from bench/trim_code.spice or with the steps of bench/trim_steps.spice. The Python package makvic/ measures frequency from threshold crossings of fout, averaged over whole periods after the first two once 2 us have passed since enable, fits linearity and picks worst cases. The start-up bench records at least 6 us at each input, since its last periods are the settled reference, and its post script refuses a record whose last two periods still differ by more than 0.5% from the two before. The trim bench runs the channel on the 0.8 V calibration reference and steps the code from 16 to 31 at 4 us and to 0 at 5.7 us, as the calibration logic steps it. Its post script reads the code off the trim pins, takes the frequency of each code over its last four whole periods, refuses a code whose last two periods differ by more than 0.2% from the two before, and reports the smaller of the gain spans up (code 0) and down (code 31). bench/trim_capacitance.sp reads the ramp capacitance at the same codes by AC. The tests of the measurement code are in tests/.
+Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref, the calibration reference and cal through 1 kOhm, and loads fout with a kit flip-flop and 30 fF. The trim pins are driven the same way, with a fixed code from bench/trim_code.spice or with the steps of bench/trim_steps.spice. Every frequency deck starts from the channel's operating point, with en high from t = 0 and the latch and the ramp set by .ic (bench/enable_high.spice). Only the start-up deck steps en, through 1 kOhm with a 100 ps edge (bench/enable_step.spice). The Python package makvic/ measures frequency from threshold crossings of fout over the whole periods at the end of a record that lie within 0.1% of their mean. There must be at least four of them over at least 0.5 us, and at least half the periods of the record, or the bench fails as not settled. It also fits linearity and picks worst cases. The start-up bench records at least 6 us at each input, since its last periods are the settled reference, and its post script refuses a record whose last two periods still differ by more than 0.5% from the two before. The trim bench runs the channel on the 0.8 V calibration reference and steps the code from 16 to 31 at 1.5 us and to 0 at 3.2 us, as the calibration logic steps it. Its post script reads the code off the trim pins, takes the frequency of each code over its last four whole periods, refuses a code whose last two periods differ by more than 0.2% from the two before, and reports the smaller of the gain spans up (code 0) and down (code 31). bench/trim_capacitance.sp reads the ramp capacitance at the same codes by AC. The tests of the measurement code are in tests/.
 
 | Command | What it runs |
 |---|---|

@@ -10,3 +10,5 @@ The channel decks cost most of the CPU time of CI, and at 0.1 V most of the time
 | linearity ss_cold | | | timestep too small |
 
 Each stop names node vref, with a last step of 1.25e-20 or 6.25e-21 s, at times from 0.79 to 6.3 us. We did not trace the cause further and keep the 1 ns step.
+
+Once the frequency decks started from the operating point we tried 5 ns again at the inputs below 0.3 V (runs n_mid and n_lin). Midcode at 0.1 V ran through at tt, ss_cold and ff_hot, and at tt its period was within 0.001% of the 1 ns run, but linearity at ss_cold stopped at 0.05 V after 12.0 us with the same message on vref. The 1 ns step stays.
