@@ -128,19 +128,11 @@ def settled_frequency(time, value, threshold, tolerance, least=4, least_time=0.5
     """Mean frequency and duty over the settled whole periods at the end of the record."""
     rises, falls = periods(time, value, threshold, start=time[0], skip=0, least=least, shortest=shortest)
     tail = settled(rises, tolerance, least, least_time)
-    high = 0.0
-    for begin, end in zip(tail[:-1], tail[1:]):
-        inside = falls[(falls > begin) & (falls < end)]
-        if len(inside) != 1:
-            raise MeasureError(f"{len(inside)} falling crossings in the period from {begin:.4g} s")
-        high += inside[0] - begin
-    span = tail[-1] - tail[0]
-    return (len(tail) - 1) / span, high / span, tail
+    return (len(tail) - 1) / (tail[-1] - tail[0]), high_share(tail, falls), tail
 
 
-def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
-    """Share of each whole period spent above threshold, averaged like frequency."""
-    rises, falls = periods(time, value, threshold, start, skip, 1, shortest)
+def high_share(rises, falls):
+    """Share of the whole periods between the rising crossings spent above threshold."""
     high = 0.0
     for begin, end in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > begin) & (falls < end)]
@@ -148,6 +140,12 @@ def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
             raise MeasureError(f"{len(inside)} falling crossings in the period from {begin:.4g} s")
         high += inside[0] - begin
     return high / (rises[-1] - rises[0])
+
+
+def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
+    """Share of each whole period spent above threshold, averaged like frequency."""
+    rises, falls = periods(time, value, threshold, start, skip, 1, shortest)
+    return high_share(rises, falls)
 
 
 # LINEARITY
