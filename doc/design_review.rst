@@ -38,8 +38,8 @@ First review
    * - R5
      - With 56 units at mid-code the gain span down is only 21.1%.
      - medium
-     - 39 unit capacitors at mid-code (23 fixed and 16 switched), sized with the ramp's parasitics counted.
-     - Bench trim at every corner on the extracted array: gain span 25.67% at tt, 25.85% at ss_cold and 25.31% at ff_hot (the smaller of up and down). The array alone gives 26.09, 26.24 and 25.55% (signoff/trim_array.toml).
+     - 39 unit capacitors at mid-code (23 fixed and 16 switched), sized from C alone, which leaves out the loop delay (doc/attempts/trim_span.md).
+     - Bench trim on the channel, whole run on cd7df93: 23.85, 23.82 and 23.71%, on the pending list.
    * - R6
      - The plan's model counted each loop delay once and missed the transistors by 1.4 to 2.9% at 0.9 V.
      - high
@@ -138,3 +138,28 @@ The first circuit was run at the three corners and read as netlists and waveform
      - high
      - A larger ota_n pair and load mirror for matching, and a comparator whose offset is divided by a preamplifier gain of 4.
      - Midcode mismatch run, 20 seeds at tt: every sample finishes, slope 9.59 to 10.09 MHz/V. Converter offset 2.86 mV one sigma (vic_offset_sigma, met), comparator offset 1.80 mV one sigma (comp_offset, met with the second stage pair at 3u/0.18u, doc/attempts/comp_offset.md). `make lowend` on c6d3742 with the core extracted: all 20 seeds oscillate at 0.05 V, 0.419 to 0.517 MHz.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once more by reading and by runs at the three corners. Two of its findings are built, below. The start sequence, the routes between the drawn blocks, the comparator pair, the crossings, the burst of edges at enable and the own layout checks are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Run and figure
+   * - D1
+     - At ss_cold the periods counted from 2 us after enable were still moving at the end of the linearity and midcode records, and no check said so.
+     - high
+     - The frequency decks start from the operating point, with en high and the latch and the ramp set by .ic. A frequency comes from the whole periods at the end of the record that lie within 0.1% of their mean, at least four over 0.5 us and half the record, and a record without them fails.
+     - Whole run on cd7df93: at ss_cold midcode gives 8.19 MHz/V and an offset of -22.4 kHz, against 8.09 MHz/V and -12.2 kHz from the unsettled records of c6d3742, and the linearity error is a smooth bow of 0.41% of full scale. Known-answer tests with a start transient, a ring, a drift and a short tail in tests/test_measure.py.
+   * - D3
+     - The whole run cost about 20,500 CPU-seconds on the machine of the first timings and took 113 min on 8 cores of the current kind, against CI's 2 hours and the plan's 9,000 CPU-seconds.
+     - high
+     - Records from the operating point, as long as the settling proof needs. A 5 ns step at the low inputs stopped linearity at ss_cold (doc/failures/time_step_limit.md), so 1 ns stays.
+     - Whole run on cd7df93: 95 min wall and 41,112 CPU-seconds on 8 cores, against 113 min and 51,768 CPU-seconds for e65fc76 on the same machine. The 9,000 CPU-seconds are missed and stand on the pending list.

@@ -41,20 +41,20 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit c6d3742 (2892 s wall on 8 cores, 20511 s of single-thread ngspice runs summed), with nothing else running. The run ended with exit 0 and SIGNOFF OPEN, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic. The trim_span row alone comes from `signoff sim signoff/makvic.toml trim` at each corner on this tree, since its bench now runs the channel at codes 16, 31 and 0.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit cd7df93, with nothing else running. The run ended with exit 0 and SIGNOFF OPEN in 95 min wall on 8 cores, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | 3.75 to 6.25 MHz | 4.815 |  |  | 4.815 at tt | schematic | met |
-| function | 3.75 to 6.25 MHz | 4.815 | 4.029 | 5.79 | 4.029 at ss_cold | schematic | met |
+| function_typical | 3.75 to 6.25 MHz | 4.814 |  |  | 4.814 at tt | schematic | met |
+| function | 3.75 to 6.25 MHz | 4.814 | 4.029 | 5.79 | 4.029 at ss_cold | schematic | met |
 | sensitivity_calibrated | 9.75 to 10.25 MHz/V |  |  |  | | | not measured |
-| sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.837 | 8.089 | 11.88 | 8.089 at ss_cold | schematic | met |
-| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.594 to 10.09, 20 samples |  |  | 9.594 at tt sample 6 | schematic | met |
-| offset_before_trim | reported kHz | -42.95 | -12.25 | -74.19 | -74.19 at ff_hot | schematic | reported, stretch |
-| trim_span | at least 25 % | 23.85 | 23.82 | 23.70 | 23.70 at ff_hot | schematic | missed |
-| linearity | at most 1 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | met |
-| linearity_stretch | at most 0.25 % FS | 0.4397 | 0.3897 | 0.4602 | 0.4602 at ff_hot | schematic | missed, stretch |
-| vcm_rejection | at most 1 % | 0.6564 |  |  | 0.6564 at tt | schematic | met |
+| sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.837 | 8.19 | 11.89 | 11.89 at ff_hot | schematic | met |
+| sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.593 to 10.09, 20 samples |  |  | 9.593 at tt sample 6 | schematic | met |
+| offset_before_trim | reported kHz | -42.96 | -22.43 | -74.62 | -74.62 at ff_hot | schematic | reported, stretch |
+| trim_span | at least 25 % | 23.85 | 23.82 | 23.71 | 23.71 at ff_hot | schematic | missed |
+| linearity | at most 1 % FS | 0.452 | 0.4124 | 0.465 | 0.465 at ff_hot | schematic | met |
+| linearity_stretch | at most 0.25 % FS | 0.452 | 0.4124 | 0.465 | 0.465 at ff_hot | schematic | missed, stretch |
+| vcm_rejection | at most 1 % | 0.6521 |  |  | 0.6521 at tt | schematic | met |
 | startup | at most 2 us | 1.685 | 3.8 | 1.734 | 3.8 at ss_cold | schematic | missed |
 | calibration_time | at most 400 us |  |  |  | | | not measured |
 | power | at most 0.5 mW | 0.2284 |  |  | 0.2284 at tt | schematic | met |
@@ -86,6 +86,38 @@ The rows of our own, from the block benches in the same run:
 | vic_offset_sigma | at most 3 mV | 2.862 (sigma of 20 samples) |  |  | 2.862 at tt, sigma of 20 samples | schematic | met |
 
 Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. `make lowend JOBS=7` ran on c6d3742 with the core extracted (8 min wall) and gave 0.419 to 0.517 MHz at 0.05 V over the 20 seeds, every seed oscillating.
+
+## Run time
+
+`time bash .ci/run` on the same fresh clone of cd7df93 took 5719 s wall and 41,112 CPU-seconds (40,941 user and 171 system) on 8 cores of 2.0 GHz, with eight ngspice runs at a time. That is more than four times the 9,000 CPU-seconds of the plan, and the miss stands on signoff/pending. Each ngspice run is one thread, so its time from deck to log is its CPU time. The table sums those times by bench from the run folders of the same run.
+
+| Bench | Runs | CPU-seconds | Longest run (s) |
+|---|---|---|---|
+| midcode | 23 | 13,955 | 729 |
+| startup | 3 | 7,448 | 2,814 |
+| linearity | 3 | 6,820 | 2,408 |
+| comp | 23 | 5,022 | 251 |
+| trim | 3 | 3,169 | 1,130 |
+| vcm | 1 | 756 | 756 |
+| channel | 3 | 628 | 213 |
+| vic_offset | 20 | 538 | 36 |
+| stability | 3 | 471 | 180 |
+| integrator_mirror | 3 | 447 | 168 |
+| power | 1 | 417 | 417 |
+| bias_startup | 3 | 225 | 79 |
+| vic_startup | 3 | 211 | 75 |
+| integrator_leakage | 3 | 171 | 60 |
+| latch_delay (latch) | 3 | 116 | 42 |
+| vic_recovery | 3 | 70 | 24 |
+| trim_array_span (trim_array) | 3 | 39 | 14 |
+| comp_wake (comp) | 3 | 30 | 11 |
+| integrator_leakage (integrator) | 3 | 11 | 4 |
+| window_shrink | 3 | 2 | 1 |
+| all ngspice runs | 113 | 40,545 | |
+
+The other 570 CPU-seconds or so go to pytest, the drawing, extraction, DRC and LVS of the core, the post scripts and the planted faults.
+
+Most of each frequency record goes to the comparator trips. In midcode at tt and 0.9 V (`signoff sim`, run n_mid, with the decks of cd7df93 but a 1.5 us record) 690 of the 833 time points of a period fall in about 10 ns around the two trips, where the charge tolerance of 0.1 fC holds the step near 4 ps.
 
 ## Benches
 

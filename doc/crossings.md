@@ -2,7 +2,7 @@
 
 The three corners of CI put slow transistors with the cold end and low supply, and fast ones with the hot end and high supply. `make crossings` runs each block's shortest bench and midcode where those pairings break: fast transistors at 1.08 V and 105 C, and the passives at the far side of the transistors (rppd and cap_cmim at bcs with ss, at wcs with ff), each at 1.2 V and at both ends of the temperature range.
 
-The figures below come from `make crossings JOBS=3` on 6034e0e (configuration bench/crossings/crossings.toml, runs in build/signoff/crossings), with the four core blocks extracted. The integrator_mirror row comes from `signoff sim bench/crossings/crossings.toml integrator_mirror --corner` at the five crossings `--samples 0 -j 3` on e13d32d, whose bench servo no longer stops in a false operating point (doc/failures/mirror_bench_servo.md).
+The figures below come from `make crossings JOBS=3` on 6034e0e (configuration bench/crossings/crossings.toml, runs in build/signoff/crossings), with the four core blocks extracted. The integrator_mirror row comes from `signoff sim bench/crossings/crossings.toml integrator_mirror --corner` at the five crossings `--samples 0 -j 3` on e13d32d, whose bench servo no longer stops in a false operating point (doc/failures/mirror_bench_servo.md). The trim_span row is the gain span from the ramp capacitance by AC, which bench trim gave on 6034e0e. Bench trim now runs the channel at codes 16, 31 and 0 and has not been run at the crossings.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ The figures below come from `make crossings JOBS=3` on 6034e0e (configuration be
 |---|---|---|---|---|---|---|
 | sensitivity_midcode | 7.5 to 12.5 MHz/V | 11.96 | 11.83 | 11.49 | 8.64 | 8.23 |
 | offset_before_trim | reported, kHz | -76.5 | -15.0 | -27.3 | -66.9 | -62.8 |
-| trim_span | at least 25% | 25.30 | 25.47 | 25.46 | 25.84 | 25.74 |
+| trim_span, from C | at least 25% | 25.30 | 25.47 | 25.46 | 25.84 | 25.74 |
 | phase_margin_main_n | at least 45 deg | **33.5** | 61.0 | 56.8 | 66.3 | 63.5 |
 | phase_margin_aux_n | at least 45 deg | **30.5** | 58.9 | 55.3 | 66.1 | 60.5 |
 | phase_margin_main_p | at least 45 deg | 67.7 | 65.1 | 63.3 | 72.3 | 70.8 |
