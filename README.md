@@ -89,7 +89,7 @@ Every row that is missed or not measured stands on signoff/pending with its reas
 
 ## Run time
 
-`time bash .ci/run` on the same fresh clone of cd7df93 took 5719 s wall and 41,112 CPU-seconds (40,941 user and 171 system) on 8 cores of 2.0 GHz, with eight ngspice runs at a time. That is more than four times the 9,000 CPU-seconds of the plan, and the miss stands on signoff/pending. Each ngspice run is one thread, so its time from deck to log is its CPU time. The table sums those times by bench from the run folders of the same run.
+`time bash .ci/run` on the same fresh clone of cd7df93 took 5719 s wall and 41,112 CPU-seconds (40,941 user and 171 system) on 8 cores of 2.0 GHz, with eight ngspice runs at a time. The same run on 3f14232, which changes only documents and one shared loop in makvic/measure.py, took 5035 s wall and 35,826 CPU-seconds and gave the same values.csv to the last digit. Either is about four times the 9,000 CPU-seconds of the plan, and the miss stands on signoff/pending. Each ngspice run is one thread, so its time from deck to log is its CPU time. The table sums those times by bench from the run folders of the same run.
 
 | Bench | Runs | CPU-seconds | Longest run (s) |
 |---|---|---|---|
