@@ -12,7 +12,7 @@ MAKVIC channel on the 0.8 V calibration reference, trim code stepped from 16 to 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* code 16 settles within 3.5 us of en at ss_cold, and each later code needs two skipped and four counted periods
+* each code needs four settled periods over 0.5 us after its step, 1.1 us at code 0
 save v(fout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 1n 4.3u
 wrdata fout_steps.dat v(fout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -39,7 +39,7 @@ First review
      - With 56 units at mid-code the gain span down is only 21.1%.
      - medium
      - 39 unit capacitors at mid-code (23 fixed and 16 switched), sized from C alone, which leaves out the loop delay (doc/attempts/trim_span.md).
-     - Bench trim on the channel, whole run on cd7df93: 23.85, 23.82 and 23.71%, on the pending list.
+     - Bench trim on the channel, whole run on cd7df93: 23.85, 23.80 and 23.71%, on the pending list.
    * - R6
      - The plan's model counted each loop delay once and missed the transistors by 1.4 to 2.9% at 0.9 V.
      - high

@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from makvic.measure import MeasureError, crossings, edges, periods, line_fit, linearity_error_pct, read_table, settled_frequency
+from makvic.measure import MeasureError, crossings, edges, line_fit, linearity_error_pct, read_table, settled_frequency
 
 # SETTLED RECORDS
 # The frequency decks start from the operating point, and count the whole periods at the end of
@@ -17,8 +17,6 @@ SETTLED_DRIFT = 0.005
 
 # TRIM STEPS
 TRIM_CODES = (16, 31, 0)
-TRIM_SKIP = 2
-TRIM_DRIFT = 0.002
 # A code read off the pins for less than this is a moment inside a step, not a code.
 TRIM_GLITCH = 50e-9
 
@@ -115,10 +113,10 @@ def case_frequency(path, threshold, shortest):
     if "v(fout)" not in table:
         raise MeasureError(f"{path}: no v(fout) column")
     try:
-        f, share, _ = settled_frequency(table["time"], table["v(fout)"], threshold, SETTLED_TOLERANCE, shortest=shortest)
+        f, share, tail = settled_frequency(table["time"], table["v(fout)"], threshold, SETTLED_TOLERANCE, shortest=shortest)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return f, share
+    return f, share, tail[0]
 
 
 def frequencies(folder, bench):
@@ -137,12 +135,12 @@ def label(value):
 # BENCHES
 
 def channel(folder):
-    (f, d), = frequencies(folder, "channel").values()
+    (f, d, _), = frequencies(folder, "channel").values()
     return {"f_mhz": f / 1e6, "duty_pct": 100 * d}
 
 
 def lowend(folder):
-    (f, d), = frequencies(folder, "lowend").values()
+    (f, d, _), = frequencies(folder, "lowend").values()
     return {"f_mhz": f / 1e6, "duty_pct": 100 * d}
 
 
@@ -172,15 +170,8 @@ def linearity(folder):
     }
     for value in inputs:
         figures[f"f_{label(value)}_mhz"] = result[value][0] / 1e6
-    figures.update(ramp_minimum(os.path.join(folder, f"ramp_{FULL_SCALE:g}.dat"), threshold_time(folder)))
+    figures.update(ramp_minimum(os.path.join(folder, f"ramp_{FULL_SCALE:g}.dat"), result[FULL_SCALE][2]))
     return figures
-
-
-def threshold_time(folder):
-    """Start of the settled periods of the full-scale record."""
-    table = read_table(os.path.join(folder, f"fout_{FULL_SCALE:g}.dat"))
-    _, _, tail = settled_frequency(table["time"], table["v(fout)"], supply() / 2, SETTLED_TOLERANCE, shortest=counter_pulse())
-    return tail[0]
 
 
 def ramp_minimum(path, start):
@@ -269,16 +260,6 @@ def code_segments(table, threshold):
     return spans
 
 
-def code_frequency(time, fout, threshold, shortest):
-    """Frequency over the last four whole periods, which must agree pairwise within TRIM_DRIFT."""
-    rises, _ = periods(time, fout, threshold, start=time[0], skip=TRIM_SKIP, least=4, shortest=shortest)
-    last = rises[-5:]
-    drift = (last[4] - last[2]) / (last[2] - last[0]) - 1
-    if abs(drift) > TRIM_DRIFT:
-        raise MeasureError(f"still settling, its last two periods differ by {100 * drift:.2f}% from the two before")
-    return 4 / (last[4] - last[0])
-
-
 def trim(folder):
     threshold = supply() / 2
     shortest = counter_pulse()
@@ -297,7 +278,7 @@ def trim(folder):
     for code, first, last in spans:
         cut = slice(first, last + 1)
         try:
-            f[code] = code_frequency(table["time"][cut], table["v(fout)"][cut], threshold, shortest)
+            f[code], _, _ = settled_frequency(table["time"][cut], table["v(fout)"][cut], threshold, SETTLED_TOLERANCE, shortest=shortest)
         except MeasureError as error:
             raise MeasureError(f"{path}: code {code}: {error}") from None
     up = 100 * (f[0] / f[16] - 1)

@@ -271,7 +271,7 @@ def test_trim_steps_in_other_order_fail(run, capsys):
 def test_trim_code_still_settling_fails(run, capsys):
     write(run / "fout_steps.dat", stepped([(16, 5e-6, 7.8e6), (31, 2.5e-6, 5.9e6), (0, 2e-6, 11.7e6)], drift=0.002))
     assert post.main(["trim"]) == 1
-    assert "still settling" in capsys.readouterr().err
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_trim_without_pin_column_fails(run, capsys):

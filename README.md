@@ -41,7 +41,7 @@ Ports and conventions are in doc/blocks.md, the review of the plan in doc/design
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit cd7df93, with nothing else running. The run ended with exit 0 and SIGNOFF OPEN in 95 min wall on 8 cores, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic.
+Every figure below comes from the whole run of `.ci/run` on a fresh clone of commit cd7df93, with nothing else running. The run ended with exit 0 and SIGNOFF OPEN in 95 min wall on 8 cores, and the four core cells each ended SIGNOFF PASS. Integrator, trim_array, comp and latch are simulated from their C-only extraction, the bias block, the converter, the multiplexer and the window string from their schematics. signoff writes "schematic" in the Netlist column for every row of such a mixed run. The tables are printed by `python3 -m makvic.results CONFIG build/signoff/makvic/spec/values.csv` from that run, with the limits file for the first and signoff/makvic.toml for the second. A mismatch row shows the range of its 20 samples at tt, or its statistic. The trim_span row alone comes from the trim records of the later run on 3f14232 (whose values.csv equals this one), read again once the trim post script took up the settled-period rule of the other frequency benches (23.82% at ss_cold before, tt and ff_hot unchanged).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the whole run of `.ci/run` on a fresh clone of com
 | sensitivity_midcode | 7.5 to 12.5 MHz/V | 9.837 | 8.19 | 11.89 | 11.89 at ff_hot | schematic | met |
 | sensitivity_midcode_mismatch | 7.5 to 12.5 MHz/V | 9.593 to 10.09, 20 samples |  |  | 9.593 at tt sample 6 | schematic | met |
 | offset_before_trim | reported kHz | -42.96 | -22.43 | -74.62 | -74.62 at ff_hot | schematic | reported, stretch |
-| trim_span | at least 25 % | 23.85 | 23.82 | 23.71 | 23.71 at ff_hot | schematic | missed |
+| trim_span | at least 25 % | 23.85 | 23.80 | 23.71 | 23.71 at ff_hot | schematic | missed |
 | linearity | at most 1 % FS | 0.452 | 0.4124 | 0.465 | 0.465 at ff_hot | schematic | met |
 | linearity_stretch | at most 0.25 % FS | 0.452 | 0.4124 | 0.465 | 0.465 at ff_hot | schematic | missed, stretch |
 | vcm_rejection | at most 1 % | 0.6521 |  |  | 0.6521 at tt | schematic | met |
@@ -121,7 +121,7 @@ Most of each frequency record goes to the comparator trips. In midcode at tt and
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref, the calibration reference and cal through 1 kOhm, and loads fout with a kit flip-flop and 30 fF. The trim pins are driven the same way, with a fixed code from bench/trim_code.spice or with the steps of bench/trim_steps.spice. Every frequency deck starts from the channel's operating point, with en high from t = 0 and the latch and the ramp set by .ic (bench/enable_high.spice). Only the start-up deck steps en, through 1 kOhm with a 100 ps edge (bench/enable_step.spice). The Python package makvic/ measures frequency from threshold crossings of fout over the whole periods at the end of a record that lie within 0.1% of their mean. There must be at least four of them over at least 0.5 us, and at least half the periods of the record, or the bench fails as not settled. It also fits linearity and picks worst cases. The start-up bench records at least 6 us at each input, since its last periods are the settled reference, and its post script refuses a record whose last two periods still differ by more than 0.5% from the two before. The trim bench runs the channel on the 0.8 V calibration reference and steps the code from 16 to 31 at 1.5 us and to 0 at 3.2 us, as the calibration logic steps it. Its post script reads the code off the trim pins, takes the frequency of each code over its last four whole periods, refuses a code whose last two periods differ by more than 0.2% from the two before, and reports the smaller of the gain spans up (code 0) and down (code 31). bench/trim_capacitance.sp reads the ramp capacitance at the same codes by AC. The tests of the measurement code are in tests/.
+Every bench is a plain ngspice deck in bench/, run by `signoff` at the corners tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The channel decks share bench/fixture.spice, which feeds the inputs through 10 kOhm, vref, the calibration reference and cal through 1 kOhm, and loads fout with a kit flip-flop and 30 fF. The trim pins are driven the same way, with a fixed code from bench/trim_code.spice or with the steps of bench/trim_steps.spice. Every frequency deck starts from the channel's operating point, with en high from t = 0 and the latch and the ramp set by .ic (bench/enable_high.spice). Only the start-up deck steps en, through 1 kOhm with a 100 ps edge (bench/enable_step.spice). The Python package makvic/ measures frequency from threshold crossings of fout over the whole periods at the end of a record that lie within 0.1% of their mean. There must be at least four of them over at least 0.5 us, and at least half the periods of the record, or the bench fails as not settled. It also fits linearity and picks worst cases. The start-up bench records at least 6 us at each input, since its last periods are the settled reference, and its post script refuses a record whose last two periods still differ by more than 0.5% from the two before. The trim bench runs the channel on the 0.8 V calibration reference and steps the code from 16 to 31 at 1.5 us and to 0 at 3.2 us, as the calibration logic steps it. Its post script reads the code off the trim pins, takes the frequency of each code from its settled periods by the same rule, and reports the smaller of the gain spans up (code 0) and down (code 31). bench/trim_capacitance.sp reads the ramp capacitance at the same codes by AC. The tests of the measurement code are in tests/.
 
 | Command | What it runs |
 |---|---|
