@@ -81,27 +81,20 @@ def edges(time, value, threshold, shortest=0.0):
             numpy.array([t for t, rising in kept if not rising]))
 
 
-def periods(time, value, threshold, start=0.0, skip=2, least=2, shortest=0.0):
-    """Rising crossings after start that bound whole periods, the first skip periods dropped.
+def periods(time, value, threshold, least=2, shortest=0.0):
+    """Rising and falling crossings of a record that holds at least least whole periods.
 
     The output must keep toggling to the end of the record: a last edge more than one mean
     period before the end means that it stopped.
     """
     rises, falls = edges(time, value, threshold, shortest)
     last = max(rises[-1] if len(rises) else -numpy.inf, falls[-1] if len(falls) else -numpy.inf)
-    rises = rises[rises >= start][skip:]
     if len(rises) < least + 1:
-        raise MeasureError(f"{len(rises) - 1 if len(rises) else 0} whole periods after start, {least} needed")
+        raise MeasureError(f"{len(rises) - 1 if len(rises) else 0} whole periods, {least} needed")
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     if time[-1] - last > period:
         raise MeasureError(f"the output stops at {last:.4g} s, {time[-1] - last:.3g} s before the end of the record")
     return rises, falls
-
-
-def frequency(time, value, threshold, start=0.0, skip=2, least=2, shortest=0.0):
-    """Mean frequency over whole periods between rising crossings after start."""
-    rises, _ = periods(time, value, threshold, start, skip, least, shortest)
-    return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
 def settled(rises, tolerance, least=4, least_time=0.5e-6):
@@ -126,7 +119,7 @@ def settled(rises, tolerance, least=4, least_time=0.5e-6):
 
 def settled_frequency(time, value, threshold, tolerance, least=4, least_time=0.5e-6, shortest=0.0):
     """Mean frequency and duty over the settled whole periods at the end of the record."""
-    rises, falls = periods(time, value, threshold, start=time[0], skip=0, least=least, shortest=shortest)
+    rises, falls = periods(time, value, threshold, least, shortest)
     tail = settled(rises, tolerance, least, least_time)
     return (len(tail) - 1) / (tail[-1] - tail[0]), high_share(tail, falls), tail
 
@@ -140,12 +133,6 @@ def high_share(rises, falls):
             raise MeasureError(f"{len(inside)} falling crossings in the period from {begin:.4g} s")
         high += inside[0] - begin
     return high / (rises[-1] - rises[0])
-
-
-def duty(time, value, threshold, start=0.0, skip=2, shortest=0.0):
-    """Share of each whole period spent above threshold, averaged like frequency."""
-    rises, falls = periods(time, value, threshold, start, skip, 1, shortest)
-    return high_share(rises, falls)
 
 
 # LINEARITY

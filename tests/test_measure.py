@@ -3,8 +3,8 @@ import pathlib
 import numpy
 import pytest
 
-from makvic.measure import (MeasureError, crossings, duty, frequency, line_fit, linearity_error_pct,
-                            read_table, settled_frequency, worst)
+from makvic.measure import (MeasureError, crossings, line_fit, linearity_error_pct, read_table,
+                            settled_frequency, worst)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -30,12 +30,12 @@ def square(f, high_share=0.5, periods=12, edge=1e-9, points=40, delay=0.0):
 
 def test_frequency_of_known_square():
     time, value = square(5e6)
-    assert frequency(time, value, 0.6) == pytest.approx(5e6, rel=1e-3)
+    assert settled_frequency(time, value, 0.6, 0.001)[0] == pytest.approx(5e6, rel=1e-3)
 
 
 def test_frequency_counts_periods_not_edges():
     time, value = square(2e6, high_share=0.3)
-    f = frequency(time, value, 0.6)
+    f = settled_frequency(time, value, 0.6, 0.001)[0]
     assert f == pytest.approx(2e6, rel=1e-3)
     assert abs(f - 4e6) > 1e6
 
@@ -50,23 +50,7 @@ def test_rising_and_falling_crossings_differ():
 
 def test_duty_is_share_of_high_time():
     time, value = square(1e6, high_share=0.3)
-    assert duty(time, value, 0.6) == pytest.approx(0.3, abs=1e-3)
-
-
-def test_first_periods_are_dropped():
-    slow_time, slow = square(1e6, periods=2)
-    fast_time, fast = square(4e6, periods=16, delay=slow_time[-1])
-    time = numpy.concatenate([slow_time, fast_time[fast_time > slow_time[-1]]])
-    value = numpy.concatenate([slow, fast[fast_time > slow_time[-1]]])
-    assert frequency(time, value, 0.6, skip=2) == pytest.approx(4e6, rel=1e-3)
-    assert frequency(time, value, 0.6, skip=0) < 3.5e6
-
-
-def test_start_time_drops_early_edges():
-    time, value = square(1e6, periods=10)
-    assert frequency(time, value, 0.6, start=5.5e-6, skip=0) == pytest.approx(1e6, rel=1e-3)
-    with pytest.raises(MeasureError):
-        frequency(time, value, 0.6, start=8.5e-6, skip=0)
+    assert settled_frequency(time, value, 0.6, 0.001)[1] == pytest.approx(0.3, abs=1e-3)
 
 
 def wave(spans, start=0.1e-6):
@@ -117,7 +101,7 @@ def test_settled_tail_needs_half_a_microsecond():
 def test_flat_signal_has_no_frequency():
     time = numpy.linspace(0, 1e-6, 100)
     with pytest.raises(MeasureError):
-        frequency(time, numpy.zeros(100), 0.6)
+        settled_frequency(time, numpy.zeros(100), 0.6, 0.001)
 
 
 def test_unknown_edge_fails():
