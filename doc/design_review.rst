@@ -77,7 +77,7 @@ Second review
      - With the ramp held at ground while en is low, the first edge at 0.05 V comes about 3.9 us after enable, against 2 us.
      - medium
      - While en is low the integrator ties the ramp to vpre, the 18/20 tap at 0.45 V, so the first threshold is 25 mV away.
-     - Bench startup at 0.05, 0.5 and 0.9 V. First valid edge 1.69 us at tt (0.5 V), 3.80 us at ss_cold and 1.73 us at ff_hot (0.05 V). The row is missed at ss_cold through the converter's settling (C5) and stands on the pending list.
+     - Bench startup at 0.05, 0.5 and 0.9 V. First valid edge 1.69 us at tt (0.5 V), 3.80 us at ss_cold and 1.73 us at ff_hot (0.05 V). The row is missed at ss_cold through the converter's settling (C5), fails too at the other supply and temperature corners with slow transistors and at 1.08 V with fast ones (db54a39), and stands on the pending list.
 
 Review of the first circuit
 ---------------------------

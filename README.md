@@ -85,7 +85,7 @@ The rows of our own, from the block benches in the same run:
 | vic_recovery | at most 2 us | 3.185 | 7.001 | 1.732 | 7.001 at ss_cold | schematic | missed |
 | vic_offset_sigma | at most 3 mV | 2.862 (sigma of 20 samples) |  |  | 2.862 at tt, sigma of 20 samples | schematic | met |
 
-Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. `make lowend JOBS=7` ran on c6d3742 with the core extracted (8 min wall) and gave 0.419 to 0.517 MHz at 0.05 V over the 20 seeds, every seed oscillating.
+Every row that is missed or not measured stands on signoff/pending with its reason. The stretch row linearity_stretch gates nothing. `make crossings` and `make lowend` run outside CI. Crossings ran on 6034e0e with the core extracted and are in doc/crossings.md, with their misses on signoff/pending. Start-up at six further supply and temperature corners ran on db54a39 and is in the same document. `make lowend JOBS=7` ran on c6d3742 with the core extracted (8 min wall) and gave 0.419 to 0.517 MHz at 0.05 V over the 20 seeds, every seed oscillating.
 
 ## Run time
 

@@ -29,7 +29,7 @@ The mux passes (vinp, vinn) or (vcalp, vcaln) to the vic. The vic forces half of
 
 | Net | Meaning |
 |---|---|
-| en | 1 runs the channel. 0 stops every current, pulls gp to vdd and gn to vss, ties the ramp to vpre, holds the latch in its charging state with both comparators unpowered, and holds fout low |
+| en | 1 runs the channel. 0 stops the bias and the converter, pulls gp to vdd and gn to vss, ties the ramp to vpre, holds the latch in its charging state with the high comparator powered, and holds fout low. The high comparator and the keeper of each comparator's input pair draw a small supply current |
 | vcp, vcn | static cascode gate bias of T1C and T2C, about 0.55 V below vdd and 0.5 V above vss at typical |
 | vcps, vcns | the same levels on separate lines, as the low rails of the cascode-gate drivers |
 | ib_n1, ib_n2, ib_p1, ib_p2 | bias currents of aux1, OTA1, aux2 and OTA2, sunk by the bias block (3, 1, 3 and 1 uA) |
@@ -48,7 +48,7 @@ The mux passes (vinp, vinn) or (vcalp, vcaln) to the vic. The vic forces half of
 |---|---|---|---|---|---|---|---|
 | charging | 0 | vcps | vdd | vss | vcns | 1 | 0 |
 | discharging | 1 | vdd | vcps | vcns | vss | 0 | 1 |
-| en low | 0 | vcps | vdd | vss | vcns | 0 | 0 |
+| en low | 0 | vcps | vdd | vss | vcns | 1 | 0 |
 
 ## Mirror devices
 

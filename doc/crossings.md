@@ -39,4 +39,19 @@ Figures in bold miss their limit.
 - The loop residual follows R_T C against the comparator delay. The copies were set for the drawn comparator's delay at ss_cold (1:22) in this run. They are 1:21 since the comparator's second stage grew for the offset row, and the crossings have not been run again. With the passives on the other side of the transistors they under-cancel by 0.63 to 0.73 ns with slow transistors and bcs passives, and over-cancel by 0.56 to 0.96 ns with fast transistors and wcs passives. A copy current that tracks the comparator's own delay rather than R_T C would be needed there.
 - comp_wake stays under 7 ns at every crossing since the ib diode carries 8 uA.
 
+## Start-up at the supply and temperature corners
+
+CI runs start-up at tt, ss_cold and ff_hot. We ran bench startup at the other ends of the supply and temperature ranges, each with the passives of its transistor corner and the core extracted. The figures come from `signoff sim ... startup --samples 0 -j 6` on db54a39 with these six corners in a configuration outside the repository, whose corner definitions are the ones now in bench/crossings/crossings.toml. `signoff sim bench/crossings/crossings.toml startup --corner ss_low_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_hot_low,ff_high_cold --samples 0 -j 6` repeats the run (55 min wall on this machine).
+
+| Corner | Process | Supply | Temperature | 0.05 V | 0.5 V | 0.9 V |
+|---|---|---|---|---|---|---|
+| ss_low_hot | ss | 1.08 V | 105 C | **3.14** | 1.63 | **2.53** |
+| ss_high_cold | ss | 1.32 V | -40 C | **3.16** | **2.33** | **3.33** |
+| ss_high_hot | ss | 1.32 V | 105 C | **2.56** | 1.27 | 1.35 |
+| ff_low_cold | ff | 1.08 V | -40 C | 1.64 | 1.42 | **2.91** |
+| ff_hot_low | ff | 1.08 V | 105 C | **2.46** | 0.80 | **2.33** |
+| ff_high_cold | ff | 1.32 V | -40 C | 0.91 | 1.05 | 0.95 |
+
+First valid edge after en in us, against at most 2 us. The row fails at every corner with slow transistors and at 1.08 V with fast ones, and holds only at ff with 1.32 V and -40 C. It stays on the pending list.
+
 None of the misses is mended yet. They stand on the pending list under crossings.
