@@ -8,8 +8,9 @@ JOBS ?= 4
 CROSSINGS := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 CORE := integrator trim_array comp latch
 CROSSING_BENCHES := bias_startup stability trim integrator_mirror comp window_shrink midcode
+SUPPLY_CORNERS := ss_low_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_hot_low,ff_high_cold
 
-.PHONY: setup channel sim sizing lowend crossings layout rules test pytest signoff plots clean
+.PHONY: setup channel sim sizing lowend crossings startup_corners layout rules test pytest signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -29,6 +30,10 @@ lowend:
 # RANGE CROSSINGS, OUTSIDE CI
 crossings:
 	signoff sim bench/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# START-UP AT THE SUPPLY AND TEMPERATURE CORNERS, OUTSIDE CI
+startup_corners:
+	signoff sim bench/crossings/crossings.toml startup --corner $(SUPPLY_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/startup_corners
 
 # SIZING TABLES
 sizing:

@@ -41,7 +41,7 @@ Figures in bold miss their limit.
 
 ## Start-up at the supply and temperature corners
 
-CI runs start-up at tt, ss_cold and ff_hot. We ran bench startup at the other ends of the supply and temperature ranges, each with the passives of its transistor corner and the core extracted. The figures come from `signoff sim ... startup --samples 0 -j 6` on db54a39 with these six corners in a configuration outside the repository, whose corner definitions are the ones now in bench/crossings/crossings.toml. `signoff sim bench/crossings/crossings.toml startup --corner ss_low_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_hot_low,ff_high_cold --samples 0 -j 6` repeats the run (55 min wall on this machine).
+CI runs start-up at tt, ss_cold and ff_hot. We ran bench startup at the other ends of the supply and temperature ranges, each with the passives of its transistor corner and the core extracted, by `signoff sim --samples 0 -j 6` on db54a39 (55 min wall). That run read the six corners from a configuration outside the repository. They are now in bench/crossings/crossings.toml, and `make startup_corners JOBS=6` repeats the run.
 
 | Corner | Process | Supply | Temperature | 0.05 V | 0.5 V | 0.9 V |
 |---|---|---|---|---|---|---|

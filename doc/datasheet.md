@@ -54,4 +54,4 @@ The drawn core, from left to right integrator, trim_array, comp and latch, as wr
 
 ## Operation
 
-After en rises the bias settles in 0.55 us at tt (0.63 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.66 us after enable at 0.05 V and 1.69 us at 0.5 V at tt. A counter that starts on rising edges alone can see its first valid edge up to half a period later, which misses 2 us at 0.05 V at tt (2.72 us in the start-up records of the whole run on 3f14232, read by rising edges alone). At 0.05 V the converter settles slowly, so the first valid edge comes 3.80 us after enable at ss_cold, and the start-up row is missed there. At ff_hot it comes 1.73 us after enable. Of the other ends of the supply and temperature ranges the row holds only with fast transistors at 1.32 V and -40 C. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.29 pF (code 0) through 5.23 pF (code 16) to 7.03 pF (code 31) at tt on the extracted array (bench trim_capacitance, `signoff sim` at tt on e95e543). About 12 ns of each period at 0.8 V is loop delay that does not grow with C, so on the calibration reference code 31 lowers the frequency by only 23.85% and code 0 raises it by 50.6% at tt.
+After en rises the bias settles in 0.55 us at tt (0.63 us at ss_cold, bias_startup), the converter follows, and the ramp leaves its 0.45 V preset. The first valid edge comes 1.66 us after enable at 0.05 V and 1.69 us at 0.5 V at tt. A counter that starts on rising edges alone can see its first valid edge up to half a period later, which misses 2 us at 0.05 V at tt (2.72 us in the start-up records of the whole run on 3f14232, read by rising edges alone). At 0.05 V the converter settles slowly, so the first valid edge comes 3.80 us after enable at ss_cold, and the start-up row is missed there. At ff_hot it comes 1.73 us after enable. The frequency is f = V_d / (4 R_S C dV) less the loop delay, which the window compensation narrows the window for. The trim code changes C from 3.29 pF (code 0) through 5.23 pF (code 16) to 7.03 pF (code 31) at tt on the extracted array (bench trim_capacitance, `signoff sim` at tt on e95e543). About 12 ns of each period at 0.8 V is loop delay that does not grow with C, so on the calibration reference code 31 lowers the frequency by only 23.85% and code 0 raises it by 50.6% at tt.
